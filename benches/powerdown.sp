@@ -1,0 +1,29 @@
+Seaquad power-down current with the LO running
+
+* settled active at code 15, then EN low at 10 ns
+.param code=15 flo=4.488e9 frf=4.588e9 prf=-30
+.param arf='2*sqrt(2*50*1e-3*pwr(10, prf/10))'
+.include circuits/seaquad.spice
+.include benches/board.inc
+Vrf rfs 0 dc 0 sin(0 {arf} {frf})
+Ven ens 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+
+.control
+save i(vdd) v(bbip) v(bbin) v(bbqp) v(bbqn)
+tran 2p 200n 0 5p
+meas tran supply avg i(vdd) from=180n to=200n
+meas tran pin_ip avg v(bbip) from=180n to=200n
+meas tran pin_in avg v(bbin) from=180n to=200n
+meas tran pin_qp avg v(bbqp) from=180n to=200n
+meas tran pin_qn avg v(bbqn) from=180n to=200n
+
+* pin currents into the 10 kohm loads
+let bbip_ua = pin_ip / 10k * 1e6
+let bbin_ua = pin_in / 10k * 1e6
+let bbqp_ua = pin_qp / 10k * 1e6
+let bbqn_ua = pin_qn / 10k * 1e6
+echo "pin currents in uA: BBIP $&bbip_ua BBIN $&bbin_ua BBQP $&bbqp_ua BBQN $&bbqn_ua"
+let idd_ua = abs(supply) * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,32 @@
+Seaquad input match, LO at each band centre, three tones a band
+
+* tones at -240, +100 and +240 MHz from the LO, off the LO leakage
+.param code=8 flo=3.432e9 prf=-30
+.param arf='2*sqrt(2*50*1e-3*pwr(10, prf/10))'
+.include circuits/seaquad.spice
+.include benches/board.inc
+Vrf1 rfs rf1 dc 0 sin(0 {arf} {flo-240e6})
+Vrf2 rf1 rf2 dc 0 sin(0 {arf} {flo+100e6})
+Vrf3 rf2 0 dc 0 sin(0 {arf} {flo+240e6})
+Ven ens 0 {vdd}
+
+.control
+save v(rfp) v(rfs)
+tran 2p 60n 0 4p
+wrdata s11_band0.txt v(rfp) v(rfs)
+
+* middle band
+alterparam flo=3.96e9
+reset
+save v(rfp) v(rfs)
+tran 2p 60n 0 4p
+wrdata s11_band1.txt v(rfp) v(rfs)
+
+* high band
+alterparam flo=4.488e9
+reset
+save v(rfp) v(rfs)
+tran 2p 60n 0 4p
+wrdata s11_band2.txt v(rfp) v(rfs)
+.endc
+.end

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed twice before design by reviewers who had only the
+specification and the plan. They worked concrete cases through it by hand and
+reported the faults below, each with its failing case. The plan was fixed as
+shown, and no limit was eased. The last column names the run that covers each
+case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At slow_cold a follower needs 0.71 to 0.75 V of VGS for 5 mS. With VCM
+       at VDD minus 0.25 V the BB pin sits near 0.1 V, so the current sink is
+       in triode before any signal and the follower gain falls to about 0.6.
+     - high
+     - VCM comes from a follower replica as VGS plus the sink saturation
+       voltage plus 0.1 V, capped just under VDD. The wake switch stays PMOS.
+     - gain and p1db at slow_cold and slow_hot. The p1db bench prints the
+       lowest sink drain-source voltage at -15 dBm (row sink_headroom).
+   * - R2
+     - With EN low the sinks are off, but the followers still drive their
+       10 kohm pin loads from gates held near VDD, about 60 uA a pin.
+     - high
+     - In power-down VCM is pulled to VSS and WAKE is high, so every follower
+       gate sits at VSS.
+     - powerdown, from a settled active state, prints each BB pin's current.
+   * - R3
+     - Every wake recharges Cblk and the VBIAS decoupling from 0 V. With 8.7 pF
+       on VBIAS and 0.2 mA of replica current, 2 % takes 45 to 80 ns at
+       slow_cold.
+     - medium
+     - Cblk near 2 pF with the coil retuned, decoupling sized at 2 pF or more,
+       and the replica current boosted about four times while WAKE is high.
+     - startup, with VBIAS loaded by both Rg, the RFG node, Cblk, the coil and
+       the 50 ohm source at code 0, and the wake row.
+   * - R4
+     - Near strong inversion the DAC span is 4.0 to 5.8 dB, short of 6 dB, and
+       a bracketing step can exceed the 0.75 dB trim window.
+     - high
+     - The transconductor runs at gm/ID about 12 at code 8. Ilsb/I0 is read off
+       the gm/ID tables, and the search keeps the nearer bracketing code.
+     - dac_span, dac_step and dac_step_mismatch at every corner, and
+       gain_trim at the three process corners.
+   * - R5
+     - A start-up bench judged against its own last sample passes a generator
+       that never starts. EN rising part-way up a slow supply ramp was not
+       tested.
+     - medium
+     - The multiplier current is judged against an absolute floor, and VBIAS,
+       VCM and VSF against a reference run. EN rises at 0.7 V and 0.9 V of a
+       10 us ramp and is toggled during it.
+     - startup, and the planted fault no_startup, which must fail it.
+   * - R6
+     - With every run starting from EN, the benches need about 200 CPU minutes
+       and fill the CI budget.
+     - medium
+     - Only the wake bench starts from EN low. The other whole-circuit runs
+       start from the operating point with EN high and last about 60 ns.
+     - The CPU time of each bench and the wall time of CI in the README.
+   * - S1
+     - P1dB and wake were plain decks at the untrimmed code, although figures
+       are specified after trim. A slow part that trims to code 13 carries
+       1.37 times the current and loses about 70 mV of headroom, so P1dB can
+       pass at code 8 and fail after trim.
+     - high
+     - p1db and wake are command benches that first run the production trim
+       search at 27 C and 1.2 V, as gain does.
+     - p1db and wake at every corner.
+   * - S2
+     - No bench woke the macro after a short EN-low gap. A slowly reset wake
+       timer would end WAKE almost at once on the second wake, so VBIAS would
+       charge without its boost and the follower gates would recover through
+       rhigh alone.
+     - medium
+     - The startup bench adds a case that starts settled and active, takes EN
+       low for 20 ns and then high. The WAKE width after that edge must match
+       the first one, and the bias must meet the same 50 ns limit.
+     - startup (rows bias_startup and wake_rearm).

@@ -1,0 +1,216 @@
+"""Command benches that need a trim search or several whole-circuit runs"""
+import re
+import sys
+
+import numpy as np
+
+from seaquad import measure
+from seaquad.measure import MeasureError
+from seaquad.run import (BANDS_HZ, RF_DBM, RUN_S, SETTLE_S, TARGET_DB, TONE_HZ, TRIM_LO_HZ,
+                         UNTRIMMED_CODE, Corner, simulate)
+from seaquad.trim import search
+
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
+TRAN = "tran 2p {stop} 0 4p"
+OUTPUTS = ("v(bbip)-v(bbin)", "v(bbqp)-v(bbqn)")
+
+# resampling grid for the baseband DFT
+# the grid must resolve twice the highest LO, or LO feedthrough aliases into the tone bin
+GRID_HZ = 2 * max(BANDS_HZ)
+
+# P1dB staircase
+STAIR_DBM = (-30, -25, -20, -17.5, -15, -12.5, -10, -7.5, -5, -2.5, 0, 2.5, 5)
+STAIR_FIRST_S = 40e-9
+STAIR_STEP_S = 30e-9
+STAIR_WINDOW_S = 20e-9
+HEADROOM_DBM = -15
+
+# wake-up
+WAKE_EN_S = 5e-9
+WAKE_RUN_S = 260e-9
+WAKE_LO_HZ = 3.432e9
+
+
+def rf_tone(p_dbm, freq):
+    return f"Vrf rfs 0 dc 0 sin(0 {measure.available_voc(p_dbm):.9g} {freq:.9g})"
+
+
+def en_high():
+    return "Ven ens 0 {vdd}"
+
+
+def control(stop, saves, extra=""):
+    """Save, run and write the named expressions to out.txt."""
+    lets = [f"let out{index} = {expression}" for index, expression in enumerate(saves)]
+    names = " ".join(f"out{index}" for index in range(len(saves)))
+    nodes = sorted({node for expression in saves for node in _nodes(expression)})
+    return "\n".join([f"save {' '.join(nodes)} v(xdut.vbias)", TRAN.format(stop=f"{stop:.9g}"), *lets,
+                      f"wrdata out.txt {names}", "let vbias0 = v(xdut.vbias)[0]",
+                      "echo \"bias at start $&vbias0\"", extra])
+
+
+def _nodes(expression):
+    return re.findall(r"[vi]\([a-z0-9_.]+\)", expression)
+
+
+def detrended_tone(t, v, freq, start, stop):
+    """Phasor at freq after removing a straight-line drift (the AC coupling still recovers)."""
+    window = (t >= start) & (t <= stop)
+    if window.sum() < 16:
+        raise MeasureError("too few samples in the window")
+    slope, offset = np.polyfit(t[window], v[window], 1)
+    return measure.tone(t, v - (slope * t + offset), freq, start, stop, highest=GRID_HZ)
+
+
+def tone_gains(folder, p_dbm, start, stop, columns=2):
+    data = measure.read_wrdata(folder / "out.txt", columns)
+    t = data[0]
+    gains = [measure.conversion_gain_db(abs(detrended_tone(t, v, TONE_HZ, start, stop)), p_dbm)
+             for v in data[1:3]]
+    return gains, data
+
+
+def check_bias(folder):
+    """Fail a run whose operating point left the bias generator off."""
+    text = (folder / "run.log").read_text(errors="replace")
+    for line in text.splitlines():
+        if line.startswith("bias at start"):
+            value = float(line.split()[-1])
+            if value < 0.2:
+                raise MeasureError(f"VBIAS is {value:.3f} V at the start: the operating point left the bias off")
+            return
+    raise MeasureError("no VBIAS sample in the log")
+
+
+def converted(corner, name, code, lo_hz, vdd=None, temp=None, extra_saves=()):
+    """Gains of I and Q in dB, and the data, from one run from the operating point."""
+    params = {"code": code, "flo": lo_hz}
+    saves = OUTPUTS + tuple(extra_saves)
+    folder = simulate(corner, name, params, rf_tone(RF_DBM, lo_hz + TONE_HZ) + "\n" + en_high(),
+                      control(RUN_S, saves), vdd=vdd, temp=temp)
+    check_bias(folder)
+    gains, data = tone_gains(folder, RF_DBM, SETTLE_S, RUN_S, len(saves))
+    print(f"{name}: code {code}, LO {lo_hz / 1e9:.3f} GHz, I {gains[0]:.3f} dB, Q {gains[1]:.3f} dB", flush=True)
+    return gains, data
+
+
+def trim_search(corner, name):
+    """The production trim at 27 C and 1.2 V on the tester LO, as in seaquad.trim."""
+    results = {}
+
+    def probe(code):
+        gains, _ = converted(corner, f"{name}_code{code}", code, TRIM_LO_HZ, vdd=TRIM_VDD, temp=TRIM_TEMP)
+        results[code] = gains
+        return float(np.mean(gains))
+
+    code, gain, probes = search(probe, TARGET_DB, start=UNTRIMMED_CODE)
+    print(f"{name}: trimmed to code {code} after {len(probes)} probes, mean gain {gain:.3f} dB", flush=True)
+    return code, results
+
+
+def gain():
+    corner = Corner()
+    code, _ = trim_search(corner, "trim")
+    gains = []
+    idd = None
+    for lo_hz in BANDS_HZ:
+        band, data = converted(corner, f"band{lo_hz / 1e9:.3f}", code, lo_hz, extra_saves=("i(vdd)",))
+        gains += band
+        if lo_hz == max(BANDS_HZ):
+            t, current = data[0], data[3]
+            window = (t >= SETTLE_S) & (t <= RUN_S)
+            idd = abs(float(np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])))
+    measure.print_figure("gain_db", measure.worst(gains, "min"))
+    measure.print_figure("idd_ma", idd * 1e3)
+
+
+def trim():
+    corner = Corner()
+    code, results = trim_search(corner, "trim")
+    if UNTRIMMED_CODE not in results:
+        raise MeasureError("the search did not probe the untrimmed code")
+    errors = [gain - TARGET_DB for gain in results[code]]
+    farthest = max(errors, key=abs) + TARGET_DB
+    measure.print_figure("gain_trim_db", farthest)
+    measure.print_figure("gain_untrimmed_db", float(np.mean(results[UNTRIMMED_CODE])))
+
+
+def staircase_source(lo_hz):
+    """RF tone whose available power rises in steps, with 1 ns ramps between them."""
+    points = [(0.0, measure.available_voc(STAIR_DBM[0]))]
+    edge = STAIR_FIRST_S
+    for p_dbm in STAIR_DBM[1:]:
+        points.append((edge, points[-1][1]))
+        points.append((edge + 1e-9, measure.available_voc(p_dbm)))
+        edge += STAIR_STEP_S
+    pairs = ", ".join(f"{time:.6g}, {amplitude:.6g}" for time, amplitude in points)
+    return f"Brf rfs 0 v = pwl(time, {pairs}) * sin(2*3.14159265*{lo_hz + TONE_HZ:.9g}*time)"
+
+
+def p1db():
+    corner = Corner()
+    code, _ = trim_search(corner, "trim")
+    stop = STAIR_FIRST_S + STAIR_STEP_S * (len(STAIR_DBM) - 1)
+    saves = OUTPUTS + ("v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)")
+    folder = simulate(corner, "staircase", {"code": code, "flo": TRIM_LO_HZ},
+                      staircase_source(TRIM_LO_HZ) + "\n" + en_high(), control(stop, saves))
+    check_bias(folder)
+    data = measure.read_wrdata(folder / "out.txt", len(saves))
+    t = data[0]
+    worst_points = []
+    sink_vds = None
+    for channel in (1, 2):
+        gains = []
+        for step, p_dbm in enumerate(STAIR_DBM):
+            end = STAIR_FIRST_S + STAIR_STEP_S * step
+            phasor = detrended_tone(t, data[channel], TONE_HZ, end - STAIR_WINDOW_S, end)
+            gains.append(measure.conversion_gain_db(abs(phasor), p_dbm))
+            if p_dbm == HEADROOM_DBM and channel == 1:
+                window = (t >= end - STAIR_WINDOW_S) & (t <= end)
+                sink_vds = min(float(pin[window].min()) for pin in data[3:7])
+        print("p1db: channel {} gains {}".format("IQ"[channel - 1], " ".join(f"{g:.2f}" for g in gains)),
+              flush=True)
+        worst_points.append(measure.p1db(list(STAIR_DBM), gains))
+    print(f"p1db: trimmed code {code}", flush=True)
+    measure.print_figure("p1db_dbm", measure.worst(worst_points, "min"))
+    measure.print_figure("sink_vds_v", sink_vds)
+
+
+def wake():
+    corner = Corner()
+    code, _ = trim_search(corner, "trim")
+    settled, _ = converted(corner, "settled", code, WAKE_LO_HZ)
+    targets = [measure.available_voc(RF_DBM) / 2 * 10 ** (gain / 20) for gain in settled]
+    sources = rf_tone(RF_DBM, WAKE_LO_HZ + TONE_HZ) + "\n" + \
+        f"Ven ens 0 pwl(0 0 {WAKE_EN_S:.6g} 0 {WAKE_EN_S + 100e-12:.6g} {{vdd}})"
+    folder = simulate(corner, "wake", {"code": code, "flo": WAKE_LO_HZ}, sources,
+                      "\n".join(["save v(bbip) v(bbin) v(bbqp) v(bbqn)", TRAN.format(stop=f"{WAKE_RUN_S:.9g}"),
+                                 "let out0 = v(bbip)-v(bbin)", "let out1 = v(bbqp)-v(bbqn)",
+                                 "wrdata out.txt out0 out1"]))
+    data = measure.read_wrdata(folder / "out.txt", 2)
+    t = data[0]
+    period = 1 / TONE_HZ
+    times = []
+    for channel, target in zip((1, 2), targets):
+        offset = measure.mean(t, data[channel], WAKE_RUN_S - 2 * period, WAKE_RUN_S)
+        times.append(measure.wake_time(t, data[channel], WAKE_EN_S + 50e-12, TONE_HZ, target, offset,
+                                       highest=GRID_HZ))
+    print(f"wake: trimmed code {code}, I {times[0] * 1e9:.1f} ns, Q {times[1] * 1e9:.1f} ns", flush=True)
+    measure.print_figure("wake_ns", measure.worst([value * 1e9 for value in times], "max"))
+
+
+BENCHES = {"gain": gain, "trim": trim, "p1db": p1db, "wake": wake}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m seaquad.benches {'|'.join(BENCHES)}")
+    try:
+        BENCHES[sys.argv[1]]()
+    except MeasureError as error:
+        sys.exit(f"{sys.argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main()

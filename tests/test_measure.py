@@ -1,0 +1,211 @@
+"""Measurement tests"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from seaquad import measure
+from seaquad.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def uneven_times(stop, mean_step, seed=1):
+    """Random steps between 0.5 and 1.5 times mean_step, with one repeated point."""
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, int(stop / mean_step) + 10) * mean_step
+    times = np.concatenate(([0.0], np.cumsum(steps)))
+    times = times[times < stop]
+    return np.insert(times, len(times) // 2, times[len(times) // 2])
+
+
+# Reading wrdata files
+
+def test_reads_names_and_drops_repeated_time():
+    time, ramp, level = measure.read_wrdata(CASES / "wrdata_names.txt", 2)
+    assert len(time) == 20 and np.all(np.diff(time) > 0)
+    assert ramp == pytest.approx(2e9 * time) and np.all(level == 0.25)
+
+
+def test_reads_plain_and_single_scale(tmp_path):
+    time = np.linspace(0, 1e-9, 40)
+    pairs, single = tmp_path / "pairs.txt", tmp_path / "single.txt"
+    np.savetxt(pairs, np.column_stack([time, time, time, -time]))
+    np.savetxt(single, np.column_stack([time, time, -time]))
+    for path in pairs, single:
+        x, first, second = measure.read_wrdata(path, 2)
+        assert first == pytest.approx(time) and second == pytest.approx(-time)
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_truncated.txt", "wrdata_short.txt",
+                                  "wrdata_backwards.txt", "wrdata_nan.txt", "missing.txt"])
+def test_bad_wrdata_fails(name):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / name, 2)
+
+
+def test_wrong_vector_count_fails():
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / "wrdata_names.txt", 3)
+
+
+# Tones and means
+
+def test_tone_amplitude_and_phase_on_uneven_steps():
+    time = uneven_times(105e-9, 5e-12)
+    wave = 0.4 + 0.03 * np.cos(2 * np.pi * 100e6 * time + 0.7) + 0.01 * np.cos(2 * np.pi * 3.96e9 * time)
+    phasor = measure.tone(time, wave, 100e6, 30e-9, 104e-9, highest=16e9)
+    assert abs(phasor) == pytest.approx(0.03, rel=0.005)
+    assert np.angle(phasor) == pytest.approx(0.7, abs=0.01)
+    assert measure.mean(time, wave, 30e-9, 104e-9, freq=100e6) == pytest.approx(0.4, abs=1e-4)
+
+
+def test_tone_sine_phase_lags_cosine():
+    time = np.linspace(0, 20e-9, 4001)
+    for step in (None, 1e-11):
+        phasor = measure.tone(time, np.sin(2 * np.pi * 100e6 * time), 100e6, 0, 20e-9, step=step)
+        assert abs(phasor) == pytest.approx(1.0, rel=1e-4)
+        assert np.angle(phasor) == pytest.approx(-np.pi / 2, abs=1e-3)
+
+
+def test_tone_needs_a_whole_period_inside_the_data():
+    time = np.linspace(0, 20e-9, 4001)
+    wave = np.cos(2 * np.pi * 100e6 * time)
+    for start, stop in [(12e-9, 20e-9), (5e-9, 25e-9), (-2e-9, 10e-9)]:
+        with pytest.raises(MeasureError):
+            measure.tone(time, wave, 100e6, start, stop)
+
+
+def test_tone_refuses_coarse_data():
+    time = np.linspace(0, 40e-9, 41)
+    with pytest.raises(MeasureError):
+        measure.tone(time, np.cos(2 * np.pi * 100e6 * time), 100e6, 0, 40e-9)
+
+
+def test_mean_of_a_ramp():
+    time = uneven_times(10e-9, 50e-12)
+    assert measure.mean(time, 1e9 * time, 2e-9, 6e-9) == pytest.approx(4.0, rel=1e-9)
+
+
+def test_windowed_tone_separates_three_off_bin_tones():
+    time = uneven_times(40e-9, 2e-12, seed=2)
+    freqs, amplitudes = [3.232e9, 3.432e9, 3.632e9], [0.1, 0.05, 0.2]
+    wave = sum(a * np.cos(2 * np.pi * f * time + f / 1e10) for f, a in zip(freqs, amplitudes))
+    for freq, amplitude in zip(freqs, amplitudes):
+        phasor = measure.windowed_tone(time, wave, freq, 5.3e-9, 39.7e-9)
+        assert abs(phasor) == pytest.approx(amplitude, rel=0.005)
+        assert np.angle(phasor) == pytest.approx(freq / 1e10, abs=0.01)
+
+
+# Gain, P1dB, S11 and worst case
+
+def test_available_voc_and_gain():
+    assert measure.available_voc(-30) == pytest.approx(0.02, rel=1e-12)
+    assert measure.conversion_gain_db(0.01, -30) == pytest.approx(0.0, abs=1e-12)
+    assert measure.conversion_gain_db(0.02, -30) == pytest.approx(20 * math.log10(2), rel=1e-12)
+    with pytest.raises(MeasureError):
+        measure.conversion_gain_db(0.0, -30)
+
+
+def test_p1db_of_a_straight_compression():
+    powers = np.arange(-40.0, -9.0, 2.0)
+    gains = 5.0 - 0.5 * np.clip(powers + 20.0, 0, None)
+    assert measure.p1db(powers, gains) == pytest.approx(-18.0, abs=1e-9)
+
+
+def test_p1db_of_a_smooth_compression():
+    powers = np.arange(-41.0, -4.0, 1.5)
+    gains = 6.0 - 10 * np.log10(1 + 10 ** ((powers + 10.0) / 10))
+    assert measure.p1db(powers, gains) == pytest.approx(-10 + 10 * math.log10(10 ** 0.1 - 1), abs=0.05)
+
+
+def test_p1db_fails_when_undecided_or_malformed():
+    cases = [([-30, -25, -20], [5, 5, 4.5]), ([-30, -25, -25, -20], [5, 5, 4, 3]), ([-30, -25], [5, 5, 3])]
+    for powers, gains in cases:
+        with pytest.raises(MeasureError):
+            measure.p1db(powers, gains)
+
+
+def test_s11_of_known_loads():
+    current = 0.01 * np.exp(0.3j)
+    assert measure.s11_db(50 * current, current, direction="into") < -40
+    assert measure.s11_db(150 * current, current, direction="into") == pytest.approx(20 * math.log10(0.5))
+    assert measure.s11_db(150 * current, -current, direction="out of") == pytest.approx(20 * math.log10(0.5))
+
+
+def test_s11_current_sign_matters():
+    current = 0.01 * np.exp(-0.2j)
+    into = measure.s11_db(25 * current, current, direction="into")
+    reversed_sign = measure.s11_db(25 * current, current, direction="out of")
+    assert into == pytest.approx(20 * math.log10(1 / 3))
+    assert reversed_sign == pytest.approx(20 * math.log10(3))
+
+
+def test_worst_in_both_orders():
+    for values in ([-9.5, -7.2, -8.1], [-8.1, -7.2, -9.5]):
+        assert measure.worst(values, "max") == -7.2
+        assert measure.worst(values, "min") == -9.5
+    for values in ([], [1.0, math.nan]):
+        with pytest.raises(MeasureError):
+            measure.worst(values, "min")
+
+
+# Wake-up
+
+PERIOD = 10e-9
+T_EN = 15e-9
+
+
+def wake_wave(time, tone_on, offset):
+    return offset + np.where(time > tone_on, 0.1, 0.0) * np.sin(2 * np.pi * time / PERIOD)
+
+
+def test_wake_follows_the_tone_turning_on():
+    time = uneven_times(200e-9, 50e-12)
+    wave = wake_wave(time, 75e-9, 0.05)
+    wake = measure.wake_time(time, wave, T_EN, 1 / PERIOD, 0.1, 0.05)
+
+    # A window that holds a fraction x of the tone from its zero crossing reads 0.1 |x - (1 - exp(-4j pi x)) / (4j pi)|
+    fraction = np.linspace(0, 1, 100001)
+    partial = np.abs(fraction - (1 - np.exp(-4j * np.pi * fraction)) / (4j * np.pi))
+    settle = 60e-9 + PERIOD * fraction[np.argmax(partial >= 10 ** (-1 / 20))]
+    assert settle - PERIOD / 8 <= wake <= settle
+
+    # Start the windows before the data begin with an earlier EN
+    early = measure.wake_time(time, wave, 8e-9, 1 / PERIOD, 0.1, 0.05)
+    assert settle + 7e-9 - PERIOD / 8 <= early <= settle + 7e-9
+
+
+def test_wake_follows_a_late_offset():
+    time = uneven_times(200e-9, 50e-12)
+    tau = 30e-9
+    wave = wake_wave(time, 30e-9, 0.1 * np.exp(-np.clip(time - T_EN, 0, None) / tau))
+
+    # The window mean of the decay reaches 20 mV where 0.1 (tau/T)(1 - exp(-T/tau)) exp(-(end - T)/tau) = 0.02
+    settle = PERIOD + tau * math.log(0.1 * tau * (1 - math.exp(-PERIOD / tau)) / (0.02 * PERIOD))
+    wake = measure.wake_time(time, wave, T_EN, 1 / PERIOD, 0.1, 0.0)
+    assert settle - PERIOD / 8 - 1e-12 <= wake <= settle
+
+
+def test_wake_fails_when_never_settled_or_already_settled():
+    time = uneven_times(200e-9, 50e-12)
+    early_end = time[time < 88e-9]
+    with pytest.raises(MeasureError):
+        measure.wake_time(early_end, wake_wave(early_end, 75e-9, 0.05), T_EN, 1 / PERIOD, 0.1, 0.05)
+    with pytest.raises(MeasureError):
+        measure.wake_time(time, wake_wave(time, 75e-9, 0.05 + 3e5 * time), T_EN, 1 / PERIOD, 0.1, 0.05)
+    with pytest.raises(MeasureError):
+        measure.wake_time(time, wake_wave(time, 0.0, 0.05), T_EN, 1 / PERIOD, 0.1, 0.05)
+    with pytest.raises(MeasureError):
+        measure.wake_time(time, wake_wave(time, 0.0, 0.05), 8e-9, 1 / PERIOD, 0.1, 0.05)
+
+
+# Printing
+
+def test_print_figure(capsys):
+    measure.print_figure("gain_db", 5.123456789)
+    assert capsys.readouterr().out == "gain_db = 5.12346\n"
+    for value in (math.nan, math.inf, None):
+        with pytest.raises(MeasureError):
+            measure.print_figure("gain_db", value)
