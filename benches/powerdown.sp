@@ -10,7 +10,7 @@ Ven ens 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 
 .control
 save i(vdd) v(bbip) v(bbin) v(bbqp) v(bbqn)
-tran 2p 200n 0 5p
+tran 2p 200n 0 10p
 meas tran supply avg i(vdd) from=180n to=200n
 meas tran pin_ip avg v(bbip) from=180n to=200n
 meas tran pin_in avg v(bbin) from=180n to=200n

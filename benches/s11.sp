@@ -12,21 +12,21 @@ Ven ens 0 {vdd}
 
 .control
 save v(rfp) v(rfs)
-tran 2p 60n 0 4p
+tran 2p 60n 0 10p
 wrdata s11_band0.txt v(rfp) v(rfs)
 
 * middle band
 alterparam flo=3.96e9
 reset
 save v(rfp) v(rfs)
-tran 2p 60n 0 4p
+tran 2p 60n 0 10p
 wrdata s11_band1.txt v(rfp) v(rfs)
 
 * high band
 alterparam flo=4.488e9
 reset
 save v(rfp) v(rfs)
-tran 2p 60n 0 4p
+tran 2p 60n 0 10p
 wrdata s11_band2.txt v(rfp) v(rfs)
 .endc
 .end

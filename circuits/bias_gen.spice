@@ -1,4 +1,175 @@
-* bias_gen placeholder
+* Bias generator
 
 .subckt bias_gen EN T0 T1 T2 T3 VBIAS VCM VSF WAKE ENL VDD VSS
+
+* enable buffer
+XMEBP ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMEBN ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMELP ENL ENB VDD VDD sg13_lv_pmos w=4u l=0.13u
+XMELN ENL ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* beta-multiplier core
+* three 1u/1u units at about 3.4 uA each sit near gm/ID 15, so gm follows 1/RS
+XMB1A VN VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMB1B VN VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMB1C VN VN VSS VSS sg13_lv_nmos w=1u l=1u
+* K = 4 in repeated units
+XMB2A VP VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2B VP VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2C VP VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2D VP VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2E VP VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2F VP VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2G VP VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2H VP VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2I VP VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2J VP VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2K VP VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2L VP VN VS VSS sg13_lv_nmos w=1u l=1u
+* rppd like the mixer load, so the gain gm RL tracks over process
+XRS VS VSS VSS rppd w=1u l=28u b=0
+* PMOS mirror, gm/ID 8 at L=0.5 reads 4.3 uA/um, so 3u carries the 10 uA reference
+XMPA VP VP VDD VDD sg13_lv_pmos w=3u l=0.5u
+XMPB VN VP VDD VDD sg13_lv_pmos w=3u l=0.5u
+XCVP VP VDD cap_cmim w=5u l=5u
+
+* start-up
+* SU rises while EN is high and VN is still low, and MST then pulls the mirror on
+XMSUP SU ENB VDD VDD sg13_lv_pmos w=0.3u l=3u
+XMSUN SU VN VSS VSS sg13_lv_nmos w=4u l=0.5u
+XMSUD SU ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMST VP SU VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* power-down clamps
+XMOFFP VP ENL VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMOFFN VN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMOFFD VPD ENL VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMOFFB VBIAS ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMOFFC VCM ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMOFFS VSF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* trim DAC, I0 = 6 units and bits of 1, 2, 4 and 8 units
+* Ilsb/I0 = 0.17 gives a first step near 0.9 dB and a span near 7.5 dB at gm/ID 12
+* The bits need no gating by EN: with VN clamped low every unit is off.
+XMU00 DD0 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMU01 DD0 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMU02 DD0 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMU03 DD0 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMU04 DD0 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMU05 DD0 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMS0 VPD ENL DD0 VSS sg13_lv_nmos w=2u l=0.13u
+XMU10 DD1 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMS1 VPD T0 DD1 VSS sg13_lv_nmos w=2u l=0.13u
+XMU20 DD2 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMU21 DD2 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMS2 VPD T1 DD2 VSS sg13_lv_nmos w=2u l=0.13u
+XMU30 DD3 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMU31 DD3 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMU32 DD3 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMU33 DD3 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMS3 VPD T2 DD3 VSS sg13_lv_nmos w=2u l=0.13u
+XMU40 DD4 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMU41 DD4 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMU42 DD4 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMU43 DD4 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMU44 DD4 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMU45 DD4 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMU46 DD4 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMU47 DD4 VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMS4 VPD T3 DD4 VSS sg13_lv_nmos w=2u l=0.13u
+
+* DAC output mirror
+* two 6u/0.5u units carry up to 75 uA at code 15 with 0.35 V to spare at slow_cold
+XMPD1 VPD VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
+XMPD2 VPD VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
+XMPO1 RB0 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
+XMPO2 RB0 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
+
+* VBIAS replica
+* one 4u finger of the 32u/8-finger transconductor, so 1:8 in current
+* the main branch carries the same series switches as the boost branches
+XMWS0 RB0 ENB VBIAS VDD sg13_lv_pmos w=2u l=0.13u
+XMR0 RD0 VBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMRS0 VBIAS ENL RD0 VSS sg13_lv_nmos w=4u l=0.13u
+
+* wake boost of VBIAS
+* three more mirror units and three more replicas, so VBIAS keeps its value at four times the current
+XMPW1 RB1 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
+XMPW2 RB1 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
+XMPW3 RB2 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
+XMPW4 RB2 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
+XMPW5 RB3 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
+XMPW6 RB3 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
+XMWS1 RB1 WAKEB VBIAS VDD sg13_lv_pmos w=2u l=0.13u
+XMWS2 RB2 WAKEB VBIAS VDD sg13_lv_pmos w=2u l=0.13u
+XMWS3 RB3 WAKEB VBIAS VDD sg13_lv_pmos w=2u l=0.13u
+XMR1 RD1 VBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMR2 RD2 VBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMR3 RD3 VBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMRS1 VBIAS WAKE RD1 VSS sg13_lv_nmos w=4u l=0.13u
+XMRS2 VBIAS WAKE RD2 VSS sg13_lv_nmos w=4u l=0.13u
+XMRS3 VBIAS WAKE RD3 VSS sg13_lv_nmos w=4u l=0.13u
+
+* VBIAS decoupling
+* 2.4 pF is under 25 ohm at the lowest band edge
+XCVB VBIAS VSS cap_cmim w=40u l=40u
+
+* bias mirror for VSF and VCM
+* kept off VP, because the VCM boost gates would slow the multiplier loop to tens of ns
+XMN0 VPC VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMN1 VPC VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMN2 VPC VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMN3 VPC VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMN4 VPC VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMN5 VPC VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMN6 VPC VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMN7 VPC VN VSS VSS sg13_lv_nmos w=1u l=1u
+XMPC0 VPC VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
+XMPC1 VPC VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
+XMOFFM VPC ENL VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* VSF sink reference
+* 35 uA into 3.5u at L=0.5 sets the 50u sink to 0.5 mA
+XMPS0 VSF VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
+XMPS1 VSF VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
+XMSF VSF VSF VSS VSS sg13_lv_nmos w=3.5u l=0.5u
+
+* VCM follower replica
+* 35 uA into 2.6u is the follower's current density, and 8 kohm adds the sink's
+* saturation voltage plus 0.1 V; the PMOS source runs out of headroom near VDD
+XMPM0 VCM0 VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
+XMPM1 VCM0 VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
+* a twelfth of the boost switch, so both branches lose the same drain voltage
+XMWC0 VCM0 ENB VCM VDD sg13_lv_pmos w=1.33u l=0.13u
+XMFC0 VCM VCM FC0 VSS sg13_lv_nmos w=2.6u l=0.13u
+XRC0 FC0 FS0 VSS rppd w=1u l=30u b=0
+XMCS0 FS0 ENL VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* wake boost of VCM
+* twelve times the replica recharges the four 2 pF coupling capacitors in about 20 ns
+XMPCW VCM1 VPC VDD VDD sg13_lv_pmos w=48u l=0.2u ng=12
+XMWC VCM1 WAKEB VCM VDD sg13_lv_pmos w=16u l=0.13u ng=4
+XMFC1 VCM VCM FC1 VSS sg13_lv_nmos w=31.2u l=0.13u ng=12
+XRC1 FC1 FS1 VSS rppd w=12u l=30u b=0
+XMCS1 FS1 WAKE VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
+
+* VCM and VSF decoupling
+XCVC VCM VSS cap_cmim w=15u l=15u
+XCVS VSF VSS cap_cmim w=10u l=10u
+
+* wake timer
+* 0.69 RC with 1 pF and 87 kohm of rppd gives about 60 ns; EN low empties the capacitor in a few ns
+XMTP TR ENB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XRT TR TC VSS rppd w=0.5u l=165u b=0
+XCT TC VSS cap_cmim w=26u l=26u
+XMTD TC ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* WAKE drivers
+XMW1P W1 TC VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMW1N W1 TC VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMW2P WAKEB W1 VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMW2N WAKEB W1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMW3P WAKE WAKEB VDD VDD sg13_lv_pmos w=4u l=0.13u
+XMW3N WAKE WAKEB VSS VSS sg13_lv_nmos w=2u l=0.13u
+
 .ends bias_gen

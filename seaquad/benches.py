@@ -12,7 +12,7 @@ from seaquad.trim import search
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
-TRAN = "tran 2p {stop} 0 4p"
+TRAN = "tran 2p {stop} 0 10p"
 OUTPUTS = ("v(bbip)-v(bbin)", "v(bbqp)-v(bbqn)")
 
 # resampling grid for the baseband DFT

@@ -69,7 +69,7 @@ def simulate(corner, name, params, sources, control, vdd=None, temp=None):
     deck = "\n".join([
         f"* {name} at {corner.name}",
         corner.header_at(vdd, temp),
-        ".option method=gear reltol=1e-4",
+        ".option method=gear",
         f".include {corner.netlist}",
         f".include {ROOT}/circuits/seaquad.spice",
         param_lines,
