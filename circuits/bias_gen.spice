@@ -93,22 +93,11 @@ XMR0 RD0 VBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u
 XMRS0 VBIAS ENL RD0 VSS sg13_lv_nmos w=4u l=0.13u
 
 * wake boost of VBIAS
-* three more mirror units and three more replicas, so VBIAS keeps its value at four times the current
-XMPW1 RB1 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
-XMPW2 RB1 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
-XMPW3 RB2 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
-XMPW4 RB2 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
-XMPW5 RB3 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
-XMPW6 RB3 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
-XMWS1 RB1 WAKEB VBIAS VDD sg13_lv_pmos w=2u l=0.13u
-XMWS2 RB2 WAKEB VBIAS VDD sg13_lv_pmos w=2u l=0.13u
-XMWS3 RB3 WAKEB VBIAS VDD sg13_lv_pmos w=2u l=0.13u
-XMR1 RD1 VBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u
-XMR2 RD2 VBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u
-XMR3 RD3 VBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u
-XMRS1 VBIAS WAKE RD1 VSS sg13_lv_nmos w=4u l=0.13u
-XMRS2 VBIAS WAKE RD2 VSS sg13_lv_nmos w=4u l=0.13u
-XMRS3 VBIAS WAKE RD3 VSS sg13_lv_nmos w=4u l=0.13u
+* seven times the main branch in the same fingers, so VBIAS keeps its value at eight times the current
+XMPW RB1 VPD VDD VDD sg13_lv_pmos w=84u l=0.5u ng=14
+XMWS1 RB1 WAKEB VBIAS VDD sg13_lv_pmos w=14u l=0.13u ng=7
+XMR1 RD1 VBIAS VSS VSS sg13_lv_nmos w=28u l=0.13u ng=7
+XMRS1 VBIAS WAKE RD1 VSS sg13_lv_nmos w=28u l=0.13u ng=7
 
 * VBIAS decoupling
 * 2.4 pF is under 25 ohm at the lowest band edge
@@ -128,6 +117,7 @@ XMPC0 VPC VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
 XMPC1 VPC VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
 XMOFFM VPC ENL VDD VDD sg13_lv_pmos w=1u l=0.13u
 
+
 * VSF sink reference
 * 35 uA into 3.5u at L=0.5 sets the 50u sink to 0.5 mA
 XMPS0 VSF VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
@@ -139,19 +129,19 @@ XMSF VSF VSF VSS VSS sg13_lv_nmos w=3.5u l=0.5u
 * saturation voltage plus 0.1 V; the PMOS source runs out of headroom near VDD
 XMPM0 VCM0 VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
 XMPM1 VCM0 VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
-* a twelfth of the boost switch, so both branches lose the same drain voltage
+* a 24th of the boost switch, so both branches lose the same drain voltage
 XMWC0 VCM0 ENB VCM VDD sg13_lv_pmos w=1.33u l=0.13u
 XMFC0 VCM VCM FC0 VSS sg13_lv_nmos w=2.6u l=0.13u
 XRC0 FC0 FS0 VSS rppd w=1u l=30u b=0
 XMCS0 FS0 ENL VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * wake boost of VCM
-* twelve times the replica recharges the four 2 pF coupling capacitors in about 20 ns
-XMPCW VCM1 VPC VDD VDD sg13_lv_pmos w=48u l=0.2u ng=12
-XMWC VCM1 WAKEB VCM VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XMFC1 VCM VCM FC1 VSS sg13_lv_nmos w=31.2u l=0.13u ng=12
-XRC1 FC1 FS1 VSS rppd w=12u l=30u b=0
-XMCS1 FS1 WAKE VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
+* 24 times the replica recharges the four 2 pF coupling capacitors in about 10 ns
+XMPCW VCM1 VPC VDD VDD sg13_lv_pmos w=96u l=0.2u ng=24
+XMWC VCM1 WAKEB VCM VDD sg13_lv_pmos w=32u l=0.13u ng=8
+XMFC1 VCM VCM FC1 VSS sg13_lv_nmos w=62.4u l=0.13u ng=24
+XRC1 FC1 FS1 VSS rppd w=24u l=30u b=0
+XMCS1 FS1 WAKE VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12
 
 * VCM and VSF decoupling
 XCVC VCM VSS cap_cmim w=15u l=15u
@@ -171,5 +161,7 @@ XMW2P WAKEB W1 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XMW2N WAKEB W1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMW3P WAKE WAKEB VDD VDD sg13_lv_pmos w=4u l=0.13u
 XMW3N WAKE WAKEB VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+
 
 .ends bias_gen

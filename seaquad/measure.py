@@ -364,6 +364,55 @@ def wake_time(t, vdiff, t_en, freq, gain_target_amplitude, settled_offset,
     return float(ends[last] - t_en)
 
 
+def settle_time(t, v, t_from, target, tolerance):
+    """Time from t_from until v enters the band target +- tolerance * |target| for good.
+
+    Zero when v already lies in the band at t_from. Refuses a waveform that ends outside the band.
+    """
+    t, v = _series(t, v, "settle")
+    t_from = _finite(t_from, "t_from")
+    target = _finite(target, "target")
+    tolerance = _positive(tolerance, "tolerance")
+    band = tolerance * abs(target)
+    if band == 0:
+        raise MeasureError("settle: the target is zero, so the band is empty")
+    if not t[0] <= t_from < t[-1]:
+        raise MeasureError(f"settle: t_from {t_from:.6g} s lies outside the data [{t[0]:.6g}, {t[-1]:.6g}] s")
+    after = t >= t_from
+    times, values = t[after], v[after]
+    outside = np.abs(values - target) > band
+    if outside[-1]:
+        raise MeasureError(f"settle: {values[-1]:.6g} at the end of the data lies outside "
+                           f"{target:.6g} +- {band:.3g}")
+    if not outside.any():
+        return 0.0
+
+    # Interpolate the last entry into the band
+    last = int(np.nonzero(outside)[0][-1])
+    t0, t1, v0, v1 = times[last], times[last + 1], values[last], values[last + 1]
+    edge = target + band if v0 > target else target - band
+    crossing = t0 + (t1 - t0) * (edge - v0) / (v1 - v0) if v1 != v0 else t1
+    return float(crossing - t_from)
+
+
+def falling_edge(t, v, t_from, threshold):
+    """Time from t_from until v first falls through threshold."""
+    t, v = _series(t, v, "falling edge")
+    t_from = _finite(t_from, "t_from")
+    threshold = _finite(threshold, "threshold")
+    if not t[0] <= t_from < t[-1]:
+        raise MeasureError(f"falling edge: t_from {t_from:.6g} s lies outside the data")
+    after = np.nonzero(t >= t_from)[0]
+    if v[after[0]] <= threshold:
+        raise MeasureError(f"falling edge: already below {threshold:.6g} at t_from {t_from:.6g} s")
+    below = np.nonzero(v[after] <= threshold)[0]
+    if below.size == 0:
+        raise MeasureError(f"falling edge: never falls below {threshold:.6g} after {t_from:.6g} s")
+    index = after[below[0]]
+    t0, t1, v0, v1 = t[index - 1], t[index], v[index - 1], v[index]
+    return float(t0 + (t1 - t0) * (v0 - threshold) / (v0 - v1) - t_from)
+
+
 def print_figure(name, value, unit_note=None):
     """Print one figure as 'name = value', with an optional note after it."""
     if not isinstance(name, str) or not name.isidentifier():

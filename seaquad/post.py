@@ -76,16 +76,83 @@ def _noise_density(path):
         raise MeasureError(f"noise: expected one positive noise density in {path.name}")
     return float(values[0])
 
+# start-up cases, as driven by benches/startup.sp
+START_FIRST_S = 20e-9
+START_REARM_S = 620e-9
+START_RAMP_S = 10e-6
+START_REFERENCE_S = (580e-9, 595e-9)
+START_TOLERANCE = 0.02
+START_FLOOR_A = 1e-6
+START_GUARD_S = 1e-9
+START_CASES = (("edge", "start_edge.txt", START_FIRST_S, "wake"),
+               ("rearm", "start_edge.txt", START_REARM_S, "wake"),
+               ("ramp 0.7 V", "start_ramp07.txt", START_RAMP_S, None),
+               ("ramp 0.9 V", "start_ramp09.txt", START_RAMP_S, None),
+               ("toggled", "start_toggle.txt", START_RAMP_S, None))
+START_NODES = ("VBIAS", "VCM", "VSF")
+
+
+def startup(arguments):
+    """Bias settling after EN against the settled values of the full-supply run."""
+    folder = run_folder()
+    runs = {}
+    for _, name, _, _ in START_CASES:
+        if name not in runs:
+            runs[name] = measure.read_wrdata(folder / name, 5)
+    edge = runs["start_edge.txt"]
+    t = edge[0]
+    reference = [measure.mean(t, edge[column], *START_REFERENCE_S) for column in (1, 2, 3)]
+    print("startup: reference " + ", ".join(f"{node} {value:.4f} V" for node, value in zip(START_NODES, reference)))
+
+    times, releases = [], []
+    for case, name, t_from, stop in START_CASES:
+        data = runs[name]
+        t = data[0]
+        threshold = 0.5 * float(data[4].max())
+        if stop == "wake":
+            # judged while WAKE holds the boost, up to 1 ns before WAKE starts to fall,
+            # because WAKEB releases the boost ahead of WAKE; the wake bench judges the release
+            end = t_from + measure.falling_edge(t, data[4], t_from, 0.95 * float(data[4].max())) - START_GUARD_S
+        else:
+            end = t[-1] if stop is None else stop
+        window = t <= end
+        current = float(data[5][window][-1])
+        if current < START_FLOOR_A:
+            raise MeasureError(f"startup: {case}: the multiplier carries {current * 1e6:.3f} uA, "
+                               f"under the {START_FLOOR_A * 1e6:g} uA floor")
+        settle = [measure.settle_time(t[window], data[column][window], t_from, target, START_TOLERANCE)
+                  for column, target in zip((1, 2, 3), reference)]
+        print(f"startup: {case}: " + ", ".join(f"{node} {value * 1e9:.1f} ns"
+                                               for node, value in zip(START_NODES, settle))
+              + f", multiplier {current * 1e6:.2f} uA", flush=True)
+        times.append(max(settle))
+        if stop == "wake":
+            # settling through the release of WAKE, printed only
+            full = t <= (START_REFERENCE_S[1] if t_from < START_REFERENCE_S[0] else t[-1])
+            releases.append(max(measure.settle_time(t[full], data[column][full], t_from, target, START_TOLERANCE)
+                                for column, target in zip((1, 2, 3), reference)))
+
+    # WAKE after the first edge and after the 20 ns gap
+    t, wake = edge[0], edge[4]
+    threshold = 0.5 * float(wake.max())
+    width = measure.falling_edge(t, wake, START_FIRST_S, threshold)
+    rearm = measure.falling_edge(t, wake, START_REARM_S, threshold)
+    print(f"startup: WAKE {width * 1e9:.1f} ns after the first edge, {rearm * 1e9:.1f} ns after the 20 ns gap")
+    measure.print_figure("start_ns", measure.worst([value * 1e9 for value in times], "max"))
+    measure.print_figure("wake_width_ns", width * 1e9)
+    measure.print_figure("rearm_ratio", rearm / width)
+    measure.print_figure("release_ns", measure.worst([value * 1e9 for value in releases], "max"))
+
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m seaquad.post")
-    parser.add_argument("bench", choices=("convert", "s11", "noise"))
+    parser.add_argument("bench", choices=("convert", "s11", "noise", "startup"))
     parser.add_argument("--tone", type=float, default=100e6)
     parser.add_argument("--prf", type=float, default=-30.0)
     parser.add_argument("--start", type=float, default=20e-9)
     arguments = parser.parse_args()
     try:
-        {"convert": convert, "s11": s11, "noise": noise}[arguments.bench](arguments)
+        {"convert": convert, "s11": s11, "noise": noise, "startup": startup}[arguments.bench](arguments)
     except MeasureError as error:
         sys.exit(f"{arguments.bench}: {error}")
 

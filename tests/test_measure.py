@@ -209,3 +209,42 @@ def test_print_figure(capsys):
     for value in (math.nan, math.inf, None):
         with pytest.raises(MeasureError):
             measure.print_figure("gain_db", value)
+
+
+# Settling and edges
+
+def test_settle_time_of_an_exponential():
+    t = np.linspace(0, 200e-9, 20001)
+    v = 0.5 * (1 - np.exp(-np.clip(t - 20e-9, 0, None) / 10e-9))
+    # 2 % of the final value is reached after ln(50) time constants
+    assert measure.settle_time(t, v, 20e-9, 0.5, 0.02) == pytest.approx(10e-9 * math.log(50), rel=1e-3)
+    assert measure.settle_time(t, v, 150e-9, 0.5, 0.02) == 0.0
+
+
+def test_settle_time_from_above_and_after_a_dip():
+    t = np.linspace(0, 100e-9, 10001)
+    falling = 1.0 + np.exp(-t / 5e-9)
+    assert measure.settle_time(t, falling, 0.0, 1.0, 0.01) == pytest.approx(5e-9 * math.log(100), rel=1e-3)
+    dipped = np.where((t > 60e-9) & (t < 70e-9), 0.9, 1.0)
+    assert measure.settle_time(t, dipped, 0.0, 1.0, 0.02) == pytest.approx(70e-9, abs=0.02e-9)
+
+
+def test_settle_time_refuses_a_waveform_that_never_settles():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.settle_time(t, np.zeros_like(t), 0.0, 0.5, 0.02)
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, np.full_like(t, np.nan), 0.0, 0.5, 0.02)
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, t, 200e-9, 0.5, 0.02)
+
+
+def test_falling_edge_finds_the_first_fall_only():
+    t = np.linspace(0, 200e-9, 2001)
+    wake = np.where((t < 80e-9) | ((t > 120e-9) & (t < 150e-9)), 1.2, 0.0)
+    assert measure.falling_edge(t, wake, 20e-9, 0.6) == pytest.approx(60e-9, abs=0.1e-9)
+    assert measure.falling_edge(t, wake, 125e-9, 0.6) == pytest.approx(25e-9, abs=0.1e-9)
+    with pytest.raises(MeasureError, match="already below"):
+        measure.falling_edge(t, wake, 100e-9, 0.6)
+    with pytest.raises(MeasureError, match="never"):
+        measure.falling_edge(t, np.full_like(t, 1.2), 0.0, 0.6)
