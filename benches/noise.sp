@@ -11,7 +11,6 @@ Ven ens 0 {vdd}
 
 .control
 * output noise density at the baseband tone
-save v(bbip) v(bbin)
 noise v(bbip,bbin) Vrf lin 1 100meg 100meg
 setplot noise1
 wrdata noise.txt onoise_spectrum

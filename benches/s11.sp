@@ -1,6 +1,7 @@
 Seaquad input match, LO at each band centre, three tones a band
 
 * tones at -240, +100 and +240 MHz from the LO, off the LO leakage
+* the largest step keeps 32 points a period of the highest tone of each band
 .param code=8 flo=3.432e9 prf=-30
 .param arf='2*sqrt(2*50*1e-3*pwr(10, prf/10))'
 .include circuits/seaquad.spice
@@ -12,21 +13,21 @@ Ven ens 0 {vdd}
 
 .control
 save v(rfp) v(rfs)
-tran 2p 60n 0 10p
+tran 2p 60n 0 8p
 wrdata s11_band0.txt v(rfp) v(rfs)
 
 * middle band
 alterparam flo=3.96e9
 reset
 save v(rfp) v(rfs)
-tran 2p 60n 0 10p
+tran 2p 60n 0 7p
 wrdata s11_band1.txt v(rfp) v(rfs)
 
 * high band
 alterparam flo=4.488e9
 reset
 save v(rfp) v(rfs)
-tran 2p 60n 0 10p
+tran 2p 60n 0 6p
 wrdata s11_band2.txt v(rfp) v(rfs)
 .endc
 .end

@@ -3,8 +3,8 @@
 .subckt bb_coupling INP INN OUTP OUTN VCM WAKE VDD VSS
 
 * wake inverter
-XMIP WAKEB WAKE VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMIN WAKEB WAKE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMIP WAKEB WAKE VDD VDD sg13_lv_pmos w=4u l=0.13u
+XMIN WAKEB WAKE VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * series capacitors
 * 2 pF against the follower gate keeps the loss near 0.2 dB
@@ -18,10 +18,11 @@ XRN OUTN VCM VSS rhigh w=0.5u l=14u b=0
 
 * wake switches
 * PMOS carries VCM near VDD, NMOS holds the gates at VSS in power-down;
-* 1 kohm on charges 2 pF in 2 ns
-XMSPP OUTP WAKEB VCM VDD sg13_lv_pmos w=4u l=0.13u
-XMSPN OUTP WAKE VCM VSS sg13_lv_nmos w=1u l=0.13u
-XMSNP OUTN WAKEB VCM VDD sg13_lv_pmos w=4u l=0.13u
-XMSNN OUTN WAKE VCM VSS sg13_lv_nmos w=1u l=0.13u
+* at slow_cold VCM (0.77 V) leaves the PMOS little overdrive, and 4u took 60 ns to pull
+* the gates up, so 16u keeps 2 pF near a 3 ns time constant there
+XMSPP OUTP WAKEB VCM VDD sg13_lv_pmos w=16u l=0.13u ng=4
+XMSPN OUTP WAKE VCM VSS sg13_lv_nmos w=4u l=0.13u
+XMSNP OUTN WAKEB VCM VDD sg13_lv_pmos w=16u l=0.13u ng=4
+XMSNN OUTN WAKE VCM VSS sg13_lv_nmos w=4u l=0.13u
 
 .ends bb_coupling

@@ -86,18 +86,19 @@ XMPO1 RB0 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
 XMPO2 RB0 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
 
 * VBIAS replica
-* one 4u finger of the 32u/8-finger transconductor, so 1:8 in current
+* two 4u fingers of the 32u/8-finger transconductor, so 1:4 in current; the transconductor
+* runs at 8 uA/um (gm/ID near 14 at tt), where gm still follows the DAC current at fast_hot
 * the main branch carries the same series switches as the boost branches
 XMWS0 RB0 ENB VBIAS VDD sg13_lv_pmos w=2u l=0.13u
-XMR0 RD0 VBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u
-XMRS0 VBIAS ENL RD0 VSS sg13_lv_nmos w=4u l=0.13u
+XMR0 RD0 VBIAS VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMRS0 VBIAS ENL RD0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * wake boost of VBIAS
 * seven times the main branch in the same fingers, so VBIAS keeps its value at eight times the current
 XMPW RB1 VPD VDD VDD sg13_lv_pmos w=84u l=0.5u ng=14
 XMWS1 RB1 WAKEB VBIAS VDD sg13_lv_pmos w=14u l=0.13u ng=7
-XMR1 RD1 VBIAS VSS VSS sg13_lv_nmos w=28u l=0.13u ng=7
-XMRS1 VBIAS WAKE RD1 VSS sg13_lv_nmos w=28u l=0.13u ng=7
+XMR1 RD1 VBIAS VSS VSS sg13_lv_nmos w=56u l=0.13u ng=14
+XMRS1 VBIAS WAKE RD1 VSS sg13_lv_nmos w=56u l=0.13u ng=14
 
 * VBIAS decoupling
 * 2.4 pF is under 25 ohm at the lowest band edge
@@ -137,11 +138,17 @@ XMCS0 FS0 ENL VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * wake boost of VCM
 * 24 times the replica recharges the four 2 pF coupling capacitors in about 10 ns
+* a copy of VCM with its own replica at VC1, joined to VCM by one transmission gate, so that
+* WAKE and WAKEB, which move a few hundred ps apart, part two nodes at one voltage
 XMPCW VCM1 VPC VDD VDD sg13_lv_pmos w=96u l=0.2u ng=24
-XMWC VCM1 WAKEB VCM VDD sg13_lv_pmos w=32u l=0.13u ng=8
-XMFC1 VCM VCM FC1 VSS sg13_lv_nmos w=62.4u l=0.13u ng=24
+XMWC VCM1 ENB VC1 VDD sg13_lv_pmos w=32u l=0.13u ng=8
+XMFC1 VC1 VC1 FC1 VSS sg13_lv_nmos w=62.4u l=0.13u ng=24
 XRC1 FC1 FS1 VSS rppd w=24u l=30u b=0
 XMCS1 FS1 WAKE VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12
+* VCM sits near VDD, so the PMOS carries it; the small NMOS only offsets the PMOS charge
+XMTCN VC1 WAKE VCM VSS sg13_lv_nmos w=24u l=0.13u ng=6
+XMTCP VC1 WAKEB VCM VDD sg13_lv_pmos w=96u l=0.13u ng=24
+XMOFFC1 VC1 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * VCM and VSF decoupling
 XCVC VCM VSS cap_cmim w=15u l=15u
@@ -155,12 +162,12 @@ XCT TC VSS cap_cmim w=26u l=26u
 XMTD TC ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * WAKE drivers
-XMW1P W1 TC VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMW1N W1 TC VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMW2P WAKEB W1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMW2N WAKEB W1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMW3P WAKE WAKEB VDD VDD sg13_lv_pmos w=4u l=0.13u
-XMW3N WAKE WAKEB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMW1P W1 TC VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMW1N W1 TC VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMW2P WAKEB W1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XMW2N WAKEB W1 VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMW3P WAKE WAKEB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XMW3N WAKE WAKEB VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 
 

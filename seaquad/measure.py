@@ -413,6 +413,26 @@ def falling_edge(t, v, t_from, threshold):
     return float(t0 + (t1 - t0) * (v0 - threshold) / (v0 - v1) - t_from)
 
 
+def cycle_swing(t, v, freq, t_start, t_stop):
+    """Peak-to-peak swing in each whole period of freq from t_start, and each period's middle time."""
+    t, v = _series(t, v, "cycle swing")
+    freq = _positive(freq, "frequency")
+    _check_span(t, t_start, t_stop, "cycle swing")
+    period = 1.0 / freq
+    count = int(math.floor((t_stop - t_start) / period + 1e-9))
+    if count < 2:
+        raise MeasureError(f"cycle swing: {t_stop - t_start:.6g} s holds fewer than 2 periods")
+    middles, swings = [], []
+    for index in range(count):
+        begin = t_start + index * period
+        inside = (t >= begin) & (t <= begin + period)
+        if np.count_nonzero(inside) < 8:
+            raise MeasureError(f"cycle swing: fewer than 8 points in the period at {begin:.6g} s")
+        middles.append(begin + period / 2)
+        swings.append(float(v[inside].max() - v[inside].min()))
+    return np.array(middles), np.array(swings)
+
+
 def print_figure(name, value, unit_note=None):
     """Print one figure as 'name = value', with an optional note after it."""
     if not isinstance(name, str) or not name.isidentifier():

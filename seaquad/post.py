@@ -144,15 +144,47 @@ def startup(arguments):
     measure.print_figure("release_ns", measure.worst([value * 1e9 for value in releases], "max"))
 
 
+# LO start-up, as driven by benches/lostart.sp
+LO_EN_S = 5e-9
+LO_HZ = 4.488e9
+LO_TOLERANCE = 0.05
+LO_FINAL_PERIODS = 10
+LO_FULL_FRACTION = 0.8
+LO_NODES = ("LOIP", "LOIN", "LOQP", "LOQN")
+
+
+def lostart(arguments):
+    """Time from the EN edge until each switch-gate swing stays within 5 % of its final value."""
+    data = measure.read_wrdata(run_folder() / "lo.txt", 4)
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"lostart: no supply in SIGNOFF_VDD: {error}") from None
+    t = data[0]
+    times = []
+    for node, v in zip(LO_NODES, data[1:]):
+        middles, swings = measure.cycle_swing(t, v, LO_HZ, LO_EN_S, t[-1])
+        final = float(swings[-LO_FINAL_PERIODS:].mean())
+        if final < LO_FULL_FRACTION * vdd:
+            raise MeasureError(f"lostart: {node} ends at {final:.3f} V of swing, under "
+                               f"{LO_FULL_FRACTION:g} of the {vdd:g} V supply")
+        # each swing stands at the middle of its period
+        start = middles[0] - LO_EN_S + measure.settle_time(middles, swings, middles[0], final, LO_TOLERANCE)
+        print(f"lostart: {node} swing {final:.3f} V, settled {start * 1e9:.2f} ns after EN")
+        times.append(start * 1e9)
+    measure.print_figure("start_ns", measure.worst(times, "max"))
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m seaquad.post")
-    parser.add_argument("bench", choices=("convert", "s11", "noise", "startup"))
+    parser.add_argument("bench", choices=("convert", "s11", "noise", "startup", "lostart"))
     parser.add_argument("--tone", type=float, default=100e6)
     parser.add_argument("--prf", type=float, default=-30.0)
     parser.add_argument("--start", type=float, default=20e-9)
     arguments = parser.parse_args()
     try:
-        {"convert": convert, "s11": s11, "noise": noise, "startup": startup}[arguments.bench](arguments)
+        {"convert": convert, "s11": s11, "noise": noise, "startup": startup,
+         "lostart": lostart}[arguments.bench](arguments)
     except MeasureError as error:
         sys.exit(f"{arguments.bench}: {error}")
 

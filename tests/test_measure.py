@@ -248,3 +248,26 @@ def test_falling_edge_finds_the_first_fall_only():
         measure.falling_edge(t, wake, 100e-9, 0.6)
     with pytest.raises(MeasureError, match="never"):
         measure.falling_edge(t, np.full_like(t, 1.2), 0.0, 0.6)
+
+
+def test_cycle_swing_follows_a_growing_sine():
+    # amplitude 0.2 V growing to 1.2 V in 10 ns, so the swing of a late period is 2.4 V
+    freq = 4e9
+    t = np.linspace(0, 20e-9, 40001)
+    amplitude = 0.2 + np.minimum(t, 10e-9) / 10e-9
+    middles, swings = measure.cycle_swing(t, amplitude * np.sin(2 * math.pi * freq * t), freq, 0.0, 20e-9)
+    assert len(swings) == 80
+    assert swings[-1] == pytest.approx(2.4, rel=1e-3)
+    assert swings[0] < 0.7
+    assert middles[0] == pytest.approx(0.125e-9)
+
+
+def test_cycle_swing_refuses_short_or_sparse_data():
+    t = np.linspace(0, 1e-9, 401)
+    with pytest.raises(MeasureError):
+        measure.cycle_swing(t, np.sin(2 * math.pi * 4e9 * t), 4e9, 0.0, 0.4e-9)
+    coarse = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.cycle_swing(coarse, np.sin(2 * math.pi * 4e9 * coarse), 4e9, 0.0, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.cycle_swing(t, np.full_like(t, np.nan), 4e9, 0.0, 1e-9)
