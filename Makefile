@@ -36,7 +36,10 @@ signoff: deps
 pending:
 	@echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 
-check: gmid test signoff pending
+# the open items are printed whatever the verdict
+check: gmid test
+	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 # one bench at one corner, for example make gain CORNER=slow_cold
 $(BENCHES): deps

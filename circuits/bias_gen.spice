@@ -86,19 +86,18 @@ XMPO1 RB0 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
 XMPO2 RB0 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
 
 * VBIAS replica
-* two 4u fingers of the 32u/8-finger transconductor, so 1:4 in current; the transconductor
-* runs at 8 uA/um (gm/ID near 14 at tt), where gm still follows the DAC current at fast_hot
+* one 4u finger of the 32u/8-finger transconductor, so 1:8 in current
 * the main branch carries the same series switches as the boost branches
 XMWS0 RB0 ENB VBIAS VDD sg13_lv_pmos w=2u l=0.13u
-XMR0 RD0 VBIAS VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XMRS0 VBIAS ENL RD0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMR0 RD0 VBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMRS0 VBIAS ENL RD0 VSS sg13_lv_nmos w=4u l=0.13u
 
 * wake boost of VBIAS
 * seven times the main branch in the same fingers, so VBIAS keeps its value at eight times the current
 XMPW RB1 VPD VDD VDD sg13_lv_pmos w=84u l=0.5u ng=14
 XMWS1 RB1 WAKEB VBIAS VDD sg13_lv_pmos w=14u l=0.13u ng=7
-XMR1 RD1 VBIAS VSS VSS sg13_lv_nmos w=56u l=0.13u ng=14
-XMRS1 VBIAS WAKE RD1 VSS sg13_lv_nmos w=56u l=0.13u ng=14
+XMR1 RD1 VBIAS VSS VSS sg13_lv_nmos w=28u l=0.13u ng=7
+XMRS1 VBIAS WAKE RD1 VSS sg13_lv_nmos w=28u l=0.13u ng=7
 
 * VBIAS decoupling
 * 2.4 pF is under 25 ohm at the lowest band edge

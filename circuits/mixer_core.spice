@@ -7,8 +7,7 @@
 XRg VBIAS RFG VSS rppd w=2u l=2.1u b=0
 
 * transconductors
-* 32 um at 0.25 mA (code 8, tt) is 8 uA/um, gm/ID near 14 at L=0.13, for gm 3.5 mS;
-* out of strong inversion, gm still rises with the DAC current at fast_hot
+* gm/ID 12 at L=0.13 reads 12.9 uA/um (tt), so 32 um carries 0.4 mA for gm 4.8 mS
 XMTP DP RFG VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
 XMTN DN RFG VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
 
@@ -18,14 +17,14 @@ XMSP OUTP LOP DP VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XMSN OUTN LON DN VSS sg13_lv_nmos w=16u l=0.13u ng=4
 
 * loads
-* 260 ohm/sq x 3.35 sq plus heads gives about 910 ohm, a 0.23 V drop at 0.25 mA
-XRLP VDD OUTP VSS rppd w=2u l=6.7u b=0
-XRLN VDD OUTN VSS rppd w=2u l=6.7u b=0
+* 260 ohm/sq x 2.2 sq plus heads gives about 610 ohm
+XRLP VDD OUTP VSS rppd w=2u l=4.4u b=0
+XRLN VDD OUTN VSS rppd w=2u l=4.4u b=0
 
 * LO filter
-* 0.43 pF with 910 ohm puts the output pole near 400 MHz
-XCFP OUTP VSS cap_cmim w=17u l=17u
-XCFN OUTN VSS cap_cmim w=17u l=17u
+* 0.66 pF with 610 ohm puts the output pole near 400 MHz
+XCFP OUTP VSS cap_cmim w=21u l=21u
+XCFN OUTN VSS cap_cmim w=21u l=21u
 
 * gate capacitance top-up
 * the four transconductor gates give about 0.2 pF at tt, so 96 fF a core and the RFG wire

@@ -104,7 +104,7 @@ def startup(arguments):
     reference = [measure.mean(t, edge[column], *START_REFERENCE_S) for column in (1, 2, 3)]
     print("startup: reference " + ", ".join(f"{node} {value:.4f} V" for node, value in zip(START_NODES, reference)))
 
-    times, releases = [], []
+    times, releases, unsettled = [], [], []
     for case, name, t_from, stop in START_CASES:
         data = runs[name]
         t = data[0]
@@ -117,16 +117,27 @@ def startup(arguments):
             end = t[-1] if stop is None else stop
         window = t <= end
         current = float(data[5][window][-1])
-        if current < START_FLOOR_A:
-            raise MeasureError(f"startup: {case}: the multiplier carries {current * 1e6:.3f} uA, "
-                               f"under the {START_FLOOR_A * 1e6:g} uA floor")
-        settle = [measure.settle_time(t[window], data[column][window], t_from, target, START_TOLERANCE)
-                  for column, target in zip((1, 2, 3), reference)]
+        settle = []
+        for column, target in zip((1, 2, 3), reference):
+            if current < START_FLOOR_A:
+                settle.append(math.inf)
+            elif abs(float(data[column][window][-1]) - target) > START_TOLERANCE * abs(target):
+                # still outside the band when the judged window closes: the whole window is a lower bound
+                settle.append(math.inf)
+            else:
+                settle.append(measure.settle_time(t[window], data[column][window], t_from, target, START_TOLERANCE))
         print(f"startup: {case}: " + ", ".join(f"{node} {value * 1e9:.1f} ns"
                                                for node, value in zip(START_NODES, settle))
               + f", multiplier {current * 1e6:.2f} uA", flush=True)
-        times.append(max(settle))
-        if stop == "wake":
+        if current < START_FLOOR_A or math.isinf(max(settle)):
+            if current < START_FLOOR_A:
+                print(f"startup: {case}: the multiplier carries {current * 1e6:.3f} uA, "
+                      f"under the {START_FLOOR_A * 1e6:g} uA floor")
+            unsettled.append(case)
+            times.append(end - t_from)
+        else:
+            times.append(max(settle))
+        if stop == "wake" and case not in unsettled:
             # settling through the release of WAKE, printed only
             full = t <= (START_REFERENCE_S[1] if t_from < START_REFERENCE_S[0] else t[-1])
             releases.append(max(measure.settle_time(t[full], data[column][full], t_from, target, START_TOLERANCE)
@@ -138,10 +149,18 @@ def startup(arguments):
     width = measure.falling_edge(t, wake, START_FIRST_S, threshold)
     rearm = measure.falling_edge(t, wake, START_REARM_S, threshold)
     print(f"startup: WAKE {width * 1e9:.1f} ns after the first edge, {rearm * 1e9:.1f} ns after the 20 ns gap")
-    measure.print_figure("start_ns", measure.worst([value * 1e9 for value in times], "max"))
+    if unsettled:
+        # a generator that never starts is printed as failing, with the judged window as a lower bound
+        measure.print_figure("start_ns", measure.worst([value * 1e9 for value in times], "max"),
+                             "(at least: not started or not settled in " + ", ".join(unsettled) + ")")
+    else:
+        measure.print_figure("start_ns", measure.worst([value * 1e9 for value in times], "max"))
     measure.print_figure("wake_width_ns", width * 1e9)
     measure.print_figure("rearm_ratio", rearm / width)
-    measure.print_figure("release_ns", measure.worst([value * 1e9 for value in releases], "max"))
+    if releases:
+        measure.print_figure("release_ns", measure.worst([value * 1e9 for value in releases], "max"))
+    else:
+        print("startup: release not judged, since no edge case started")
 
 
 # LO start-up, as driven by benches/lostart.sp
