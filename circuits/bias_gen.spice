@@ -28,9 +28,10 @@ XMB2K VP VN VS VSS sg13_lv_nmos w=1u l=1u
 XMB2L VP VN VS VSS sg13_lv_nmos w=1u l=1u
 * rppd like the mixer load, so the gain gm RL tracks over process
 XRS VS VSS VSS rppd w=1u l=28u b=0
-* PMOS mirror, gm/ID 8 at L=0.5 reads 4.3 uA/um, so 3u carries the 10 uA reference
-XMPA VP VP VDD VDD sg13_lv_pmos w=3u l=0.5u
-XMPB VN VP VDD VDD sg13_lv_pmos w=3u l=0.5u
+* PMOS mirror; its output sits at VN, so its drain-source voltage moves with VDD, and at
+* L=0.5 that cost 8 % of the current from 1.2 to 1.08 V; L=1 with W=6 keeps gm/ID near 8
+XMPA VP VP VDD VDD sg13_lv_pmos w=6u l=1u
+XMPB VN VP VDD VDD sg13_lv_pmos w=6u l=1u
 XCVP VP VDD cap_cmim w=5u l=5u
 
 * start-up
@@ -88,14 +89,15 @@ XMPO2 RB0 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
 * VBIAS replica
 * one 4u finger of the 32u/8-finger transconductor, so 1:8 in current
 * the main branch carries the same series switches as the boost branches
-XMWS0 RB0 ENB VBIAS VDD sg13_lv_pmos w=2u l=0.13u
+* 8u drops under 50 mV, so the DAC mirror keeps 0.4 V across it at 1.08 V (2u dropped 0.25 V)
+XMWS0 RB0 ENB VBIAS VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XMR0 RD0 VBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u
 XMRS0 VBIAS ENL RD0 VSS sg13_lv_nmos w=4u l=0.13u
 
 * wake boost of VBIAS
 * seven times the main branch in the same fingers, so VBIAS keeps its value at eight times the current
 XMPW RB1 VPD VDD VDD sg13_lv_pmos w=84u l=0.5u ng=14
-XMWS1 RB1 WAKEB VBIAS VDD sg13_lv_pmos w=14u l=0.13u ng=7
+XMWS1 RB1 WAKEB VBIAS VDD sg13_lv_pmos w=56u l=0.13u ng=14
 XMR1 RD1 VBIAS VSS VSS sg13_lv_nmos w=28u l=0.13u ng=7
 XMRS1 VBIAS WAKE RD1 VSS sg13_lv_nmos w=28u l=0.13u ng=7
 
