@@ -6,7 +6,7 @@
 
 * RF coil
 * Q of 10 at the middle band, as a series loss
-.param lcoil=3.6n
+.param lcoil=3.2n
 .param rcoil='2*3.14159265*3.96e9*lcoil/10'
 
 * supply

@@ -20,8 +20,8 @@ Ren ens en 100
 
 * RF port and held LO
 Rrf 0 rfp 50
-Lcoil rfp rfl 3.6n
-Rcoil rfl rfpin {2*3.14159265*3.96e9*3.6n/10}
+Lcoil rfp rfl 3.2n
+Rcoil rfl rfpin {2*3.14159265*3.96e9*3.2n/10}
 Rlo0 0 lo0 50
 Rlo90 0 lo90 50
 Rlo180 0 lo180 50

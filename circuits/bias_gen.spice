@@ -14,20 +14,23 @@ XMB1A VN VN VSS VSS sg13_lv_nmos w=1u l=1u
 XMB1B VN VN VSS VSS sg13_lv_nmos w=1u l=1u
 XMB1C VN VN VSS VSS sg13_lv_nmos w=1u l=1u
 * K = 4 in repeated units
-XMB2A VP VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2B VP VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2C VP VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2D VP VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2E VP VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2F VP VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2G VP VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2H VP VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2I VP VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2J VP VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2K VP VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2L VP VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2A VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2B VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2C VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2D VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2E VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2F VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2G VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2H VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2I VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2J VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2K VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
+XMB2L VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
 * rppd like the mixer load, so the gain gm RL tracks over process
 XRS VS VSS VSS rppd w=1u l=28u b=0
+* M2's drain sat on VP and followed VDD, and its DIBL cost 7 % of the current from 1.2 to
+* 1.08 V; the cascode holds it near Y minus a gate-source voltage
+XMCAS VP Y VM2 VSS sg13_lv_nmos w=2u l=2u
 * PMOS mirror; its output sits at VN, so its drain-source voltage moves with VDD, and at
 * L=0.5 that cost 8 % of the current from 1.2 to 1.08 V; L=1 with W=6 keeps gm/ID near 8
 XMPA VP VP VDD VDD sg13_lv_pmos w=6u l=1u
@@ -49,35 +52,81 @@ XMOFFB VBIAS ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMOFFC VCM ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMOFFS VSF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* trim DAC, I0 = 6 units and bits of 1, 2, 4 and 8 units
-* Ilsb/I0 = 0.17 gives a first step near 0.9 dB and a span near 7.5 dB at gm/ID 12
-* The bits need no gating by EN: with VN clamped low every unit is off.
-XMU00 DD0 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMU01 DD0 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMU02 DD0 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMU03 DD0 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMU04 DD0 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMU05 DD0 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMS0 VPD ENL DD0 VSS sg13_lv_nmos w=2u l=0.13u
-XMU10 DD1 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMS1 VPD T0 DD1 VSS sg13_lv_nmos w=2u l=0.13u
-XMU20 DD2 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMU21 DD2 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMS2 VPD T1 DD2 VSS sg13_lv_nmos w=2u l=0.13u
-XMU30 DD3 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMU31 DD3 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMU32 DD3 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMU33 DD3 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMS3 VPD T2 DD3 VSS sg13_lv_nmos w=2u l=0.13u
-XMU40 DD4 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMU41 DD4 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMU42 DD4 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMU43 DD4 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMU44 DD4 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMU45 DD4 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMU46 DD4 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMU47 DD4 VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMS4 VPD T3 DD4 VSS sg13_lv_nmos w=2u l=0.13u
+* CTAT reference
+* MC1's gate-source voltage at the PTAT current falls about 1 mV/K, and MC2 forces it
+* across the rppd; the current adds to the PTAT one at VND, so that the transconductor's
+* gm rather than its current holds over temperature
+XMPP Y VP VDD VDD sg13_lv_pmos w=6u l=1u
+XMC1 Y X VSS VSS sg13_lv_nmos w=4u l=1u
+XRC X VSS VSS rppd w=0.5u l=70u b=0
+XMC2 Z Y X VSS sg13_lv_nmos w=4u l=1u
+XMPC2 Z Z VDD VDD sg13_lv_pmos w=6u l=1u
+XMOFFZ Z ENL VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMOFFY Y ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* DAC reference
+* five units carry the PTAT and CTAT parts, about 20 uA at tt
+XMPR VND VP VDD VDD sg13_lv_pmos w=6u l=1u
+XMPC3 VND Z VDD VDD sg13_lv_pmos w=6u l=1u
+XMND0 VND VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMND1 VND VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMND2 VND VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMND3 VND VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMND4 VND VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMOFFND VND ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* DAC switch gates
+* each gate swings from VSS to Y, so the switches also hold the unit drains near a fixed
+* voltage and the units copy VND whatever VDD; the switches are 2u a unit, so that every
+* unit drain sits at the same voltage
+XMTI0P TB0 T0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMTI0N TB0 T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMTG0P G0 TB0 Y VDD sg13_lv_pmos w=0.5u l=0.13u
+XMTG0N G0 TB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMTI1P TB1 T1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMTI1N TB1 T1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMTG1P G1 TB1 Y VDD sg13_lv_pmos w=0.5u l=0.13u
+XMTG1N G1 TB1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMTI2P TB2 T2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMTI2N TB2 T2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMTG2P G2 TB2 Y VDD sg13_lv_pmos w=0.5u l=0.13u
+XMTG2N G2 TB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMTI3P TB3 T3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMTI3N TB3 T3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMTG3P G3 TB3 Y VDD sg13_lv_pmos w=0.5u l=0.13u
+XMTG3N G3 TB3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* trim DAC, I0 = 7 units and bits of 1, 2, 4 and 8 units
+* conversion gain goes as about I^0.9 at code 0 and I^0.6 at code 15, so Ilsb/I0 = 1/7
+* keeps the first step under 1 dB and the span over 6.4 dB at every corner
+* The bits need no gating by EN: with VND and Y clamped low every unit is off.
+XMU00 DD0 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU01 DD0 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU02 DD0 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU03 DD0 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU04 DD0 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU05 DD0 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU06 DD0 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMS0 VPD Y DD0 VSS sg13_lv_nmos w=14u l=0.13u ng=7
+XMU10 DD1 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMS1 VPD G0 DD1 VSS sg13_lv_nmos w=2u l=0.13u
+XMU20 DD2 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU21 DD2 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMS2 VPD G1 DD2 VSS sg13_lv_nmos w=4u l=0.13u
+XMU30 DD3 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU31 DD3 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU32 DD3 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU33 DD3 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMS3 VPD G2 DD3 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMU40 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU41 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU42 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU43 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU44 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU45 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU46 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMU47 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
+XMS4 VPD G3 DD4 VSS sg13_lv_nmos w=16u l=0.13u ng=4
 
 * DAC output mirror
 * two 6u/0.5u units carry up to 75 uA at code 15 with 0.35 V to spare at slow_cold
@@ -127,14 +176,15 @@ XMPS1 VSF VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
 XMSF VSF VSF VSS VSS sg13_lv_nmos w=3.5u l=0.5u
 
 * VCM follower replica
-* 35 uA into 2.6u is the follower's current density, and 8 kohm adds the sink's
-* saturation voltage plus 0.1 V; the PMOS source runs out of headroom near VDD
+* 35 uA into 2.6u is the follower's current density, and the resistor adds the sink's
+* saturation voltage plus about 0.1 V. With 8 kohm the sink kept only 0.1 V at slow_cold
+* and -15 dBm, so it is 14.6 kohm; the PMOS source runs out of headroom near VDD
 XMPM0 VCM0 VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
 XMPM1 VCM0 VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
 * a 24th of the boost switch, so both branches lose the same drain voltage
 XMWC0 VCM0 ENB VCM VDD sg13_lv_pmos w=1.33u l=0.13u
 XMFC0 VCM VCM FC0 VSS sg13_lv_nmos w=2.6u l=0.13u
-XRC0 FC0 FS0 VSS rppd w=1u l=30u b=0
+XRC0 FC0 FS0 VSS rppd w=1u l=55u b=0
 XMCS0 FS0 ENL VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * wake boost of VCM
@@ -144,7 +194,7 @@ XMCS0 FS0 ENL VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMPCW VCM1 VPC VDD VDD sg13_lv_pmos w=96u l=0.2u ng=24
 XMWC VCM1 ENB VC1 VDD sg13_lv_pmos w=32u l=0.13u ng=8
 XMFC1 VC1 VC1 FC1 VSS sg13_lv_nmos w=62.4u l=0.13u ng=24
-XRC1 FC1 FS1 VSS rppd w=24u l=30u b=0
+XRC1 FC1 FS1 VSS rppd w=24u l=55u b=0
 XMCS1 FS1 WAKE VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12
 * VCM sits near VDD, so the PMOS carries it; the small NMOS only offsets the PMOS charge
 XMTCN VC1 WAKE VCM VSS sg13_lv_nmos w=24u l=0.13u ng=6

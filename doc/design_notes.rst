@@ -31,9 +31,18 @@ Measurement code
 - **DAC bench at 100 MHz.** The first DAC deck measured the 100 MHz gain from RF to
   the BB pins with the LO held. At 100 MHz, Cblk, Rg and the VBIAS node form a divider
   whose impedance falls as the replica's gm rises with the code, so the span read
-  4.6 dB at fast_hot where the transconductor's own span is about 5.5 dB. The deck
-  now measures at 3.96 GHz at the mixer output, where the 0.66 pF LO filter sets the
-  impedance and the voltage follows the transconductor's signal current.
+  4.6 dB at fast_hot. A second deck measured the RF current at 3.96 GHz with the LO
+  held, which reads the transconductor alone: it gave 5.6 dB at fast_hot and a first
+  step of 1.04 dB at slow_cold, where whole-circuit conversion runs gave 6.35 dB and
+  1.53 dB, because the switching efficiency also rises with the current. The deck now
+  converts at every code (16 whole-circuit runs of 40 ns from the operating point).
+- **A fitted line took part of the tone.** The baseband tone was measured after a
+  straight line fitted to the window had been subtracted, to remove the drift of the
+  AC coupling. A line fitted over whole periods of a sine correlates with it, so part
+  of the tone went with the line, by an amount set by its phase: I and Q, 90 degrees
+  apart, read 0.3 dB apart over four periods and 1.4 dB apart over two. The line and
+  the tone are now fitted together (``tone_on_ramp``), and I and Q agree within
+  0.01 dB. Every conversion figure (convert, gain, trim, p1db, noise, dac) uses it.
 - **LO start-up before the first period.** ``settle_time`` needs its start inside
   the data, but the first per-period swing stands half a period after EN. The post
   starts at the first period and adds the half period.
@@ -79,34 +88,46 @@ Bias generator
   the replica current fell 13.7 %, 8 % of it in the multiplier. The replica's series
   PMOS switch (2u) dropped 0.25 V and squeezed the DAC mirror; it is now 8u (and the
   boost switch 56u, keeping 1:7). The multiplier's PMOS mirror went from 3u/0.5u to
-  6u/1u. The fall is now 12 %. Making M2 2 um long brought it to 10 % but raised
-  the current by a third, which moves the DAC span the wrong way at fast_hot, so it
-  was not kept.
+  6u/1u, which brought the fall to 12 %. The rest came from drain-induced barrier
+  lowering: M2's drain sat on VP and the DAC units' drains near VPD, and both follow
+  VDD. M2 now has a cascode whose gate is the CTAT node Y (0.8 V, set from ground), and
+  the DAC switches are driven from VSS to Y rather than to VDD, so they hold the unit
+  drains at a fixed voltage. The switches are 2u a unit, since with the lower gate
+  drive a 2u MSB switch starved its eight units and code 8 converted less than code 7
+  at fast_hot. The transconductor's gm now falls 0.26 dB from 1.2 to 1.08 V, against
+  0.79 dB before (scratch operating points, ss, 27 C).
+- **Sink headroom at slow_cold.** The first CI run read 0.098 V across the follower
+  sinks at slow_cold and -15 dBm (row sink_headroom, 0.15 V). The VCM replica's
+  resistor added too little, because at slow_cold its current is 18 uA rather than 35.
+  It went from 8 to 14.6 kohm (rppd 1u/55u, and 24u/55u in the boost copy), which puts
+  0.26 V across the sinks at slow_cold with no signal.
 
 RF core and trim
 ----------------
 
-- **Gain at slow_cold (row gain, open).** Trimmed at 27 C and 1.2 V on the ss
-  models to 4.97 dB (code 5), the gain at slow_cold is 2.7 dB at 3.96 GHz and 1.18 dB
-  (Q) at 4.488 GHz (gain bench, first CI run). Against 27 C and 1.2 V it loses about
-  1.1 dB to the supply (bias current and switch drive), 0.8 dB to the cold (the
-  multiplier's current is PTAT, and the transconductor's gm in moderate inversion
-  does not follow it), 1.1 dB from 3.96 to 4.488 GHz, and Q is 0.3 dB under I.
-  Attempt 1: halving the transconductor's current density (replica 1:4, RL 910 ohm)
-  made it worse, 0.55 dB, because the switch's 1/gm rises; reverted. Attempt 2: the
-  supply fixes above (PMOS mirror, replica switch). Attempt 3 (scratch runs at
-  slow_cold, code 8): the switch width; 8u loses 0.7 dB and 32u gains 0.4 dB at both
-  3.96 and 4.488 GHz, the same at 27 C, so the trim takes it back. The fix in view is
-  a constant-gm multiplier built from the transconductor's own finger, so that gm
-  rather than current is held over temperature and supply.
-- **DAC span at fast_hot (row dac_span, open).** At fast_hot the transconductor
-  reaches strong inversion above code 8 and gm rises only as about I^0.5, so the
-  span is 5.55 dB against 6. Attempt 1: half the current density, 5.68 dB, reverted
-  for the gain above. Attempt 2: I0 of 5 units instead of 6 gave 6.35 dB but a first
-  step of 1.30 dB at slow_cold, over the 1.2 dB limit; reverted. Attempt 3: the
-  supply fixes above, 5.64 dB. The span and the slow_cold first step pull the
-  ratio Ilsb/I0 in opposite directions because the inversion level spreads by about
-  seven times over the corners; the constant-gm bias above would narrow that spread.
+- **Gain at slow_cold.** Trimmed at 27 C and 1.2 V on the ss models, the gain at
+  slow_cold was 1.18 dB at 4.488 GHz in the first CI run, against 2 dB. It lost about
+  1.1 dB to the supply, 0.8 dB to the cold and 1.1 dB from 3.96 to 4.488 GHz, and the
+  tone measurement took another 0.3 dB from Q (see above). Attempt 1, half the
+  transconductor current density (replica 1:4, RL 910 ohm): 0.55 dB, because the
+  switch's 1/gm rises; reverted. Attempt 2, the supply fixes above and a 3.2 nH coil in
+  place of 3.6 nH, which moves the match under LO switching from 3.7 to 4.0 GHz
+  (S11 at tt from -8.9 to -11.0 dB): 1.77 dB. Attempt 3, a CTAT current added to the
+  multiplier's PTAT one at the DAC reference (VND), so that the transconductor's gm
+  rather than its current holds over temperature: the gm moves 0.0 dB from 27 to
+  -40 C and -0.24 dB to 85 C, against -0.86 and +0.49 dB before, and the gain at
+  slow_cold is 3.5 dB (gain bench, slow_cold).
+- **DAC span and first step.** With the multiplier alone, the conversion span at
+  fast_hot was 6.29 dB but the first step at slow_cold was 1.53 dB, over the 1.2 dB
+  limit, because the inversion level spread about seven times over the corners. An
+  I0 of 5 units instead of 6 widened the span but made the first step worse; an I0
+  of 6 with the transconductor at half the current density changed little; both were
+  reverted. With the CTAT part the curves of gain against code nearly coincide over
+  the corners, and I0 went to 7 units, which keeps every step under 1 dB and the span
+  over 6.2 dB (dac bench, every corner).
+- **Switch width.** Scratch runs at slow_cold and code 8: an 8u switch loses 0.7 dB
+  and a 32u switch gains 0.4 dB, the same at 3.96 and 4.488 GHz and at 27 C, so the
+  trim would take either back. The switch stays 16u.
 
 Simulation cost
 ---------------

@@ -55,12 +55,8 @@ def _nodes(expression):
 
 
 def detrended_tone(t, v, freq, start, stop):
-    """Phasor at freq after removing a straight-line drift (the AC coupling still recovers)."""
-    window = (t >= start) & (t <= stop)
-    if window.sum() < 16:
-        raise MeasureError("too few samples in the window")
-    slope, offset = np.polyfit(t[window], v[window], 1)
-    return measure.tone(t, v - (slope * t + offset), freq, start, stop, highest=GRID_HZ)
+    """Phasor at freq on top of a straight-line drift (the AC coupling still recovers)."""
+    return measure.tone_on_ramp(t, v, freq, start, stop, highest=GRID_HZ)
 
 
 def tone_gains(folder, p_dbm, start, stop, columns=2):

@@ -184,6 +184,29 @@ def tone(t, v, freq, t_start, t_stop, highest=None, step=None):
     return complex(2.0 / count * np.sum(samples * np.exp(-2j * np.pi * freq * grid)))
 
 
+def tone_on_ramp(t, v, freq, t_start, t_stop, highest=None, step=None):
+    """Phasor of v = A*cos(2*pi*freq*t + phi) + c0 + c1*t, over whole periods ending at t_stop.
+
+    The tone and the straight line are fitted together. Subtracting a fitted line first would
+    take part of the tone with it, by an amount that depends on the tone's phase.
+    """
+    t, v = _series(t, v)
+    freq = _positive(freq, "freq")
+    t_start, t_stop = _check_span(t, t_start, t_stop, "tone on ramp")
+    periods = _periods(t_start, t_stop, freq, 1, "tone on ramp")
+    begin = t_stop - periods / freq
+    _check_density(t, begin, t_stop, freq, "tone on ramp")
+    count = _grid_size(periods / freq, freq, highest, step)
+    grid, samples = _resample(t, v, begin, t_stop, count)
+
+    # Least squares on cos, sin, offset and slope
+    phase = 2 * np.pi * freq * grid
+    centred = (grid - grid.mean()) * freq
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(count), centred])
+    (cosine, sine, _, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return complex(cosine, -sine)
+
+
 def windowed_tone(t, v, freq, t_start, t_stop, highest=None, step=None):
     """Phasor of a tone that need not sit on a bin, through a Hann window over [t_start, t_stop]."""
     t, v = _series(t, v)

@@ -194,16 +194,52 @@ def lostart(arguments):
     measure.print_figure("start_ns", measure.worst(times, "max"))
 
 
+# trim DAC, as driven by benches/dac.sp
+DAC_CODES = 16
+DAC_WINDOW_S = (20e-9, 40e-9)
+
+
+def dac(arguments):
+    """Span, largest and smallest step of the conversion gain over the 16 codes, worst of I and Q."""
+    folder = run_folder()
+    gains = []
+    for code in range(DAC_CODES):
+        data = measure.read_wrdata(folder / f"dac_code{code}", 2)
+        t = data[0]
+        pair = [measure.conversion_gain_db(abs(detrended_tone(t, v, arguments.tone, *DAC_WINDOW_S)),
+                                           arguments.prf) for v in data[1:]]
+        print(f"dac: code {code:2d}, I {pair[0]:.3f} dB, Q {pair[1]:.3f} dB", flush=True)
+        gains.append(pair)
+    spans, largest, smallest = dac_figures(gains)
+    measure.print_figure("span_db", measure.worst(spans, "min"))
+    measure.print_figure("step_db", measure.worst(largest, "max"))
+    measure.print_figure("step_min_db", measure.worst(smallest, "min"))
+
+
+def dac_figures(gains):
+    """Per path: span from code 0 to 15, largest step magnitude and smallest signed step."""
+    if len(gains) != DAC_CODES or any(len(pair) != 2 for pair in gains):
+        raise MeasureError(f"dac: expected {DAC_CODES} codes of I and Q gains")
+    spans, largest, smallest = [], [], []
+    for path in range(2):
+        curve = [float(pair[path]) for pair in gains]
+        steps = [later - earlier for earlier, later in zip(curve, curve[1:])]
+        spans.append(curve[-1] - curve[0])
+        largest.append(max(abs(step) for step in steps))
+        smallest.append(min(steps))
+    return spans, largest, smallest
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m seaquad.post")
-    parser.add_argument("bench", choices=("convert", "s11", "noise", "startup", "lostart"))
+    parser.add_argument("bench", choices=("convert", "s11", "noise", "startup", "lostart", "dac"))
     parser.add_argument("--tone", type=float, default=100e6)
     parser.add_argument("--prf", type=float, default=-30.0)
     parser.add_argument("--start", type=float, default=20e-9)
     arguments = parser.parse_args()
     try:
         {"convert": convert, "s11": s11, "noise": noise, "startup": startup,
-         "lostart": lostart}[arguments.bench](arguments)
+         "lostart": lostart, "dac": dac}[arguments.bench](arguments)
     except MeasureError as error:
         sys.exit(f"{arguments.bench}: {error}")
 

@@ -271,3 +271,23 @@ def test_cycle_swing_refuses_short_or_sparse_data():
         measure.cycle_swing(coarse, np.sin(2 * math.pi * 4e9 * coarse), 4e9, 0.0, 10e-9)
     with pytest.raises(MeasureError):
         measure.cycle_swing(t, np.full_like(t, np.nan), 4e9, 0.0, 1e-9)
+
+
+@pytest.mark.parametrize("phase", [0.0, math.pi / 2, 1.0, -2.0])
+def test_tone_on_ramp_keeps_the_tone_at_every_phase(phase):
+    # 0.1 V at 100 MHz on a 2 V/us drift, two periods; a line fitted first takes up to 15 % of it
+    t = np.linspace(0, 40e-9, 8001)
+    v = 0.1 * np.cos(2 * math.pi * 100e6 * t + phase) + 0.3 + 2e6 * t
+    phasor = measure.tone_on_ramp(t, v, 100e6, 20e-9, 40e-9)
+    assert abs(phasor) == pytest.approx(0.1, rel=1e-3)
+    assert np.angle(phasor * np.exp(-1j * phase)) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_tone_on_ramp_refuses_short_or_broken_data():
+    t = np.linspace(0, 40e-9, 8001)
+    with pytest.raises(MeasureError):
+        measure.tone_on_ramp(t, np.sin(2 * math.pi * 100e6 * t), 100e6, 35e-9, 40e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_on_ramp(t, np.full_like(t, np.nan), 100e6, 20e-9, 40e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_on_ramp(t[:10], t[:10], 100e6, 0.0, 40e-9)

@@ -1,0 +1,152 @@
+"""Tests of the start-up and LO start-up posts on synthetic waveforms with known answers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from seaquad import post
+from seaquad.measure import MeasureError
+
+TARGETS = (0.5, 0.85, 0.45)
+WAKE_S = 60e-9
+
+
+def rise(t, t_from, tau, target):
+    """Zero until t_from, then an exponential approach to target."""
+    return np.where(t > t_from, target * (1 - np.exp(-np.clip(t - t_from, 0, None) / tau)), 0.0)
+
+
+def write(path, t, columns):
+    rows = np.column_stack([t] + list(columns))
+    header = " ".join(["time"] + [f"v{index}" for index in range(len(columns))])
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
+
+
+def edge_run(folder, taus_first, taus_rearm, current=4e-6):
+    """EN at 20 ns, EN low from 600 to 620 ns, WAKE high for 60 ns after each edge."""
+    t = np.linspace(0, 1200e-9, 24001)
+    nodes = []
+    for tau_first, tau_rearm, target in zip(taus_first, taus_rearm, TARGETS):
+        first = rise(t, post.START_FIRST_S, tau_first, target)
+        again = rise(t, post.START_REARM_S, tau_rearm, target)
+        nodes.append(np.where(t < 600e-9, first, np.where(t < post.START_REARM_S, 0.0, again)))
+    wake = np.where((t < post.START_FIRST_S + WAKE_S) | ((t >= 600e-9) & (t < post.START_REARM_S + WAKE_S)),
+                    1.2, 0.0)
+    write(folder / "start_edge.txt", t, nodes + [wake, np.full_like(t, current)])
+
+
+def ramp_runs(folder, current=4e-6):
+    """Supply ramps, already settled when the ramp ends at 10 us."""
+    t = np.linspace(0, 10.6e-6, 10601)
+    nodes = [rise(t, 7e-6, 20e-9, target) for target in TARGETS]
+    wake = np.where((t > 7e-6) & (t < 7e-6 + WAKE_S), 1.2, 0.0)
+    for name in ("start_ramp07.txt", "start_ramp09.txt", "start_toggle.txt"):
+        write(folder / name, t, nodes + [wake, np.full_like(t, current)])
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, sep, rest = line.partition(" = ")
+        if sep and name.isidentifier():
+            found[name] = float(rest.split()[0])
+    return found
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def test_startup_known_answer(folder, capsys):
+    # 2 % of an exponential is tau ln 50; VBIAS is the slowest at 5 ns
+    edge_run(folder, (5e-9, 2e-9, 1e-9), (5e-9, 2e-9, 1e-9))
+    ramp_runs(folder)
+    post.startup(None)
+    found = figures(capsys.readouterr().out)
+    assert found["start_ns"] == pytest.approx(5 * math.log(50), rel=0.01)
+    assert found["wake_width_ns"] == pytest.approx(60, rel=0.01)
+    assert found["rearm_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, rearm", [((5e-9, 2e-9, 1e-9), (5e-9, 8e-9, 1e-9)),
+                                          ((5e-9, 8e-9, 1e-9), (5e-9, 2e-9, 1e-9))])
+def test_startup_takes_the_slowest_case_and_node_in_both_orders(folder, capsys, first, rearm):
+    edge_run(folder, first, rearm)
+    ramp_runs(folder)
+    post.startup(None)
+    assert figures(capsys.readouterr().out)["start_ns"] == pytest.approx(8 * math.log(50), rel=0.01)
+
+
+def test_startup_of_a_stuck_generator_prints_a_failing_lower_bound(folder, capsys):
+    edge_run(folder, (5e-9, 2e-9, 1e-9), (5e-9, 2e-9, 1e-9), current=1e-9)
+    ramp_runs(folder)
+    post.startup(None)
+    out = capsys.readouterr().out
+    assert "at least" in out
+    assert figures(out)["start_ns"] > 50
+
+
+def test_startup_refuses_a_missing_run(folder):
+    edge_run(folder, (5e-9, 2e-9, 1e-9), (5e-9, 2e-9, 1e-9))
+    with pytest.raises(MeasureError):
+        post.startup(None)
+
+
+def lo_run(folder, delays):
+    """Four square-ish LO gates whose swing grows from EN at 5 ns with the given time constants."""
+    t = np.arange(0, 40e-9, 4e-12)
+    phase = 2 * math.pi * post.LO_HZ * t
+    columns = []
+    for index, tau in enumerate(delays):
+        envelope = rise(t, post.LO_EN_S, tau, 1.2)
+        columns.append(0.5 * envelope * (1 + np.tanh(4 * np.sin(phase - index * math.pi / 2))))
+    write(folder / "lo.txt", t, columns)
+
+
+def test_lostart_known_answer_and_worst_in_both_orders(folder, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    # 5 % of an exponential swing is tau ln 20, to within half a period
+    for delays in ((1e-9, 2e-9, 1e-9, 1e-9), (2e-9, 1e-9, 1e-9, 1e-9)):
+        lo_run(folder, delays)
+        post.lostart(None)
+        assert figures(capsys.readouterr().out)["start_ns"] == pytest.approx(2 * math.log(20), abs=0.25)
+
+
+def test_lostart_refuses_a_small_swing_and_a_missing_supply(folder, monkeypatch):
+    lo_run(folder, (1e-9, 1e-9, 1e-9, 1e-9))
+    with pytest.raises(MeasureError):
+        post.lostart(None)
+    monkeypatch.setenv("SIGNOFF_VDD", "2.0")
+    with pytest.raises(MeasureError):
+        post.lostart(None)
+
+
+def test_dac_figures_known_answer():
+    # I rises 0.5 dB a code with one 1.5 dB step; Q rises 0.4 dB a code
+    curve_i = [0.5 * code + (1.0 if code >= 8 else 0.0) for code in range(16)]
+    curve_q = [0.4 * code for code in range(16)]
+    spans, largest, smallest = post.dac_figures(list(zip(curve_i, curve_q)))
+    assert spans == pytest.approx([8.5, 6.0])
+    assert largest == pytest.approx([1.5, 0.4])
+    assert smallest == pytest.approx([0.5, 0.4])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_dac_figures_find_a_falling_step_in_either_path(swap):
+    rising = [0.5 * code for code in range(16)]
+    falling = list(rising)
+    falling[5] = falling[6] + 0.3
+    pairs = list(zip(falling, rising)) if swap is False else list(zip(rising, falling))
+    _, largest, smallest = post.dac_figures(pairs)
+    assert min(smallest) == pytest.approx(-0.3)
+    assert max(largest) == pytest.approx(1.3)
+
+
+def test_dac_figures_refuse_missing_codes():
+    with pytest.raises(MeasureError):
+        post.dac_figures([(0.0, 0.0)] * 15)
+    with pytest.raises(MeasureError):
+        post.dac_figures([(0.0,)] * 16)
