@@ -82,8 +82,8 @@ Bias generator
 - **Follower gates slow at slow_cold.** With the VCM kick gone, the startup run
   at slow_cold still took 58 ns: the 4u PMOS wake switches in bb_coupling see only
   0.77 V of gate drive from VCM and needed 60 ns to pull the follower gates up.
-  They are now 16u (and the NMOS 4u). With the supply fixes below, the startup bench
-  reads 39 ns at slow_cold (signoff sim, startup, slow_cold).
+  They are now 16u (and the NMOS 4u). With the later bias changes, the startup bench
+  reads 31.8 ns at slow_cold (CI run of commit 530f242).
 - **Replica current fell with the supply.** From 1.2 to 1.08 V (ss, 27 C, code 8)
   the replica current fell 13.7 %, 8 % of it in the multiplier. The replica's series
   PMOS switch (2u) dropped 0.25 V and squeezed the DAC mirror; it is now 8u (and the
@@ -100,7 +100,8 @@ Bias generator
   sinks at slow_cold and -15 dBm (row sink_headroom, 0.15 V). The VCM replica's
   resistor added too little, because at slow_cold its current is 18 uA rather than 35.
   It went from 8 to 14.6 kohm (rppd 1u/55u, and 24u/55u in the boost copy), which puts
-  0.26 V across the sinks at slow_cold with no signal.
+  about 0.26 V across the sinks at slow_cold with no signal (scratch operating point)
+  and 0.154 V at -15 dBm (CI run of commit 530f242).
 
 RF core and trim
 ----------------
@@ -115,16 +116,19 @@ RF core and trim
   (S11 at tt from -8.9 to -11.0 dB): 1.77 dB. Attempt 3, a CTAT current added to the
   multiplier's PTAT one at the DAC reference (VND), so that the transconductor's gm
   rather than its current holds over temperature: the gm moves 0.0 dB from 27 to
-  -40 C and -0.24 dB to 85 C, against -0.86 and +0.49 dB before, and the gain at
-  slow_cold is 3.5 dB (gain bench, slow_cold).
+  -40 C and -0.24 dB to 85 C, against -0.86 and +0.49 dB before (scratch operating
+  points, ss). The row now reads 3.53 dB at slow_cold and 3.43 dB at slow_hot (CI run
+  of commit 530f242).
 - **DAC span and first step.** With the multiplier alone, the conversion span at
   fast_hot was 6.29 dB but the first step at slow_cold was 1.53 dB, over the 1.2 dB
-  limit, because the inversion level spread about seven times over the corners. An
-  I0 of 5 units instead of 6 widened the span but made the first step worse; an I0
-  of 6 with the transconductor at half the current density changed little; both were
-  reverted. With the CTAT part the curves of gain against code nearly coincide over
-  the corners, and I0 went to 7 units, which keeps every step under 1 dB and the span
-  over 6.2 dB (dac bench, every corner).
+  limit, because the inversion level spread about seven times over the corners. Two
+  earlier attempts were judged on the RF-current DAC deck (see above) and reverted:
+  an I0 of 5 units instead of 6 widened the span but made the first step worse, and
+  half the transconductor current density changed the span by 0.1 dB. With the CTAT
+  part the curves of gain against code nearly coincide over the corners. Scratch runs
+  of the conversion deck then tried the DAC reference at 4 or 5 units and I0 at 7 or 8
+  units; 5 and 7 was kept. The largest step is 0.95 dB (slow_hot) and the smallest
+  span 6.47 dB (fast_hot) in the CI run of commit 530f242.
 - **Switch width.** Scratch runs at slow_cold and code 8: an 8u switch loses 0.7 dB
   and a 32u switch gains 0.4 dB, the same at 3.96 and 4.488 GHz and at 27 C, so the
   trim would take either back. The switch stays 16u.

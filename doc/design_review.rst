@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design by reviewers who had only the
-specification and the plan. They worked concrete cases through it by hand and
-reported the faults below, each with its failing case. The plan was fixed as
-shown, and no limit was eased. The last column names the run that covers each
-case.
+The faults below were found by reading the specification and the plan: R1 to R6
+before design, S1 and S2 in a second reading after the first cut. Nothing was
+simulated in either reading. Each case held for the plan as written. The plan and
+the design were fixed as shown, no limit was eased, and the last column names the
+run that now covers the case. R6's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -45,10 +45,14 @@ case.
      - Near strong inversion the DAC span is 4.0 to 5.8 dB, short of 6 dB, and
        a bracketing step can exceed the 0.75 dB trim window.
      - high
-     - The transconductor runs at gm/ID about 12 at code 8. Ilsb/I0 is read off
-       the gm/ID tables, and the search keeps the nearer bracketing code.
-     - dac_span, dac_step and dac_step_mismatch at every corner, and
-       gain_trim at the three process corners.
+     - The transconductor runs at gm/ID about 12 at code 8, and the search
+       keeps the nearer bracketing code. In the design, a CTAT current added to
+       the multiplier's PTAT one holds the transconductor's gm over temperature,
+       which narrows the spread of inversion level over the corners, and I0 is
+       7 units against a 1-unit LSB.
+     - The dac bench converts at all 16 codes (rows dac_span, dac_step,
+       dac_step_mismatch, and the project's dac_monotonic rows) at every
+       corner, and gain_trim runs at the three process corners.
    * - R5
      - A start-up bench judged against its own last sample passes a generator
        that never starts. EN rising part-way up a slow supply ramp was not

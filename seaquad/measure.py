@@ -171,17 +171,23 @@ def _resample(t, v, begin, end, count):
     return grid, np.interp(grid, t, v)
 
 
-def tone(t, v, freq, t_start, t_stop, highest=None, step=None):
-    """Phasor A*exp(j*phi) of v = A*cos(2*pi*freq*t + phi), over whole periods ending at t_stop."""
+def _whole_periods(t, v, freq, t_start, t_stop, highest, step, where):
+    """Uniform samples over the whole periods of freq that end at t_stop."""
     t, v = _series(t, v)
     freq = _positive(freq, "freq")
-    t_start, t_stop = _check_span(t, t_start, t_stop, "tone")
-    periods = _periods(t_start, t_stop, freq, 1, "tone")
+    t_start, t_stop = _check_span(t, t_start, t_stop, where)
+    periods = _periods(t_start, t_stop, freq, 1, where)
     begin = t_stop - periods / freq
-    _check_density(t, begin, t_stop, freq, "tone")
+    _check_density(t, begin, t_stop, freq, where)
     count = _grid_size(periods / freq, freq, highest, step)
     grid, samples = _resample(t, v, begin, t_stop, count)
-    return complex(2.0 / count * np.sum(samples * np.exp(-2j * np.pi * freq * grid)))
+    return freq, grid, samples
+
+
+def tone(t, v, freq, t_start, t_stop, highest=None, step=None):
+    """Phasor A*exp(j*phi) of v = A*cos(2*pi*freq*t + phi), over whole periods ending at t_stop."""
+    freq, grid, samples = _whole_periods(t, v, freq, t_start, t_stop, highest, step, "tone")
+    return complex(2.0 / grid.size * np.sum(samples * np.exp(-2j * np.pi * freq * grid)))
 
 
 def tone_on_ramp(t, v, freq, t_start, t_stop, highest=None, step=None):
@@ -190,14 +196,8 @@ def tone_on_ramp(t, v, freq, t_start, t_stop, highest=None, step=None):
     The tone and the straight line are fitted together. Subtracting a fitted line first would
     take part of the tone with it, by an amount that depends on the tone's phase.
     """
-    t, v = _series(t, v)
-    freq = _positive(freq, "freq")
-    t_start, t_stop = _check_span(t, t_start, t_stop, "tone on ramp")
-    periods = _periods(t_start, t_stop, freq, 1, "tone on ramp")
-    begin = t_stop - periods / freq
-    _check_density(t, begin, t_stop, freq, "tone on ramp")
-    count = _grid_size(periods / freq, freq, highest, step)
-    grid, samples = _resample(t, v, begin, t_stop, count)
+    freq, grid, samples = _whole_periods(t, v, freq, t_start, t_stop, highest, step, "tone on ramp")
+    count = grid.size
 
     # Least squares on cos, sin, offset and slope
     phase = 2 * np.pi * freq * grid

@@ -45,7 +45,49 @@ corner with `make BENCH CORNER=slow_cold` (for example `make dac CORNER=fast_hot
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (no layout is drawn yet) and was printed by
+`signoff run signoff/seaquad.toml` inside `.ci/run` on a clean clone of commit 530f242,
+on 2026-12-22. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C),
+slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives on the slow
+corners and bcs on the fast one. Rows gain_trim and gain_untrimmed run at 27 C and 1.2 V
+on each process corner's models. Mismatch rows take fixed seeds at tt. The last column is
+the bench and its CPU time at tt without mismatch samples, from `tools/bench_cpu.sh`
+(user plus system time of signoff and ngspice).
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench, CPU s at tt |
+|---|---|---|---|---|---|---|
+| convert_typ | at least 2 dB | 6.50 |  |  |  | convert, 29 |
+| gain | at least 2 dB | 4.49 | 3.53 | 3.43 | 4.05 | gain, 182 |
+| gain_trim | 4.25 to 5.75 dB | 5.14 | 4.89 |  | 5.05 | trim, 107 |
+| gain_untrimmed | none (printed) | 6.51 | 6.91 |  | 6.40 | trim, 107 |
+| p1db | at least -15 dBm | -0.7 | -4.4 | -3.7 | 1.2 | p1db, 291 |
+| s11 | at most -7 dB | -11.1 | -10.6 | -10.6 | -11.3 | s11, 92 |
+| wake | at most 150 ns | 83 | 105 | 103 | 64 | wake, 236 |
+| wake_mismatch | at most 150 ns | 86 (worst of 4 samples) |  |  |  | wake, 236 |
+| idd_active | at most 17 mA | 5.62 |  |  |  | gain, 182 |
+| idd_off | at most 5 uA | 0.10 | 0.06 | 0.12 | 1.64 | powerdown, 57 |
+| hp_corner | at most 4.125 MHz | 1.68 | 1.06 | 1.40 | 2.80 | baseband, 2 |
+| dac_span | at least 6 dB | 7.13 | 7.26 | 7.15 | 6.47 | dac, 281 |
+| dac_step | at most 1.2 dB | 0.92 | 0.95 | 0.95 | 0.84 | dac, 281 |
+| dac_step_mismatch | at most 1.2 dB | 0.99 (worst of 20 samples) |  |  |  | dac, 281 |
+| bias_startup | at most 50 ns | 28.9 | 31.8 | 33.9 | 33.6 | startup, 26 |
+| lo_startup | at most 30 ns | 3.3 | 5.7 | 5.7 | 2.1 | lostart, 30 |
+| nf | at most 15 dB (stretch) | 43.0 | 40.6 | 47.1 | 34.4 | noise, 29 |
+| sink_headroom | at least 0.15 V (own row) | 0.304 | 0.154 | 0.249 | 0.378 | p1db, 291 |
+| wake_rearm | 0.95 to 1.05 (own row) | 1.000 | 1.000 | 1.000 | 1.000 | startup, 26 |
+| dac_monotonic | at least 0 dB (own row) | 0.22 | 0.24 | 0.22 | 0.23 | dac, 281 |
+| dac_monotonic_mismatch | at least 0 dB (own row) | 0.18 (worst of 20 samples) |  |  |  | dac, 281 |
+| model_gain | at most 0.5 dB | not built | | | | model |
+| iip3 | at least -5 dBm (model, stretch) | not built | | | | model |
+
+The gain row is the worst of I, Q and the three bands with the code trimmed at 27 C and
+1.2 V. The noise figure is an estimate from `.noise` at the operating point with the LO
+stopped, where both switches of a branch pair sit half on, so it is not the mixer's
+noise figure; the row is a stretch row and stays open in `signoff/pending`.
+
+A whole-circuit transient of 100 ns (the convert deck run to 100 ns at tt) costs 48 s of
+CPU. The CI run of commit 530f242 took 1681 s of wall time on 8 cores, of which the spec
+check took 1645 s; the 16-code DAC bench with its 20 mismatch samples is the largest part.
 
 ## Files
 
