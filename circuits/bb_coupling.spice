@@ -19,7 +19,7 @@ XRN OUTN VCM VSS rhigh w=0.5u l=14u b=0
 * wake switches
 * PMOS carries VCM near VDD, NMOS holds the gates at VSS in power-down;
 * at slow_cold VCM (0.77 V) leaves the PMOS little overdrive, and 4u took 60 ns to pull
-* the gates up, so 16u keeps 2 pF near a 3 ns time constant there
+* the gates up; with 16u they follow VCM within a few ns there (scratch startup run)
 XMSPP OUTP WAKEB VCM VDD sg13_lv_pmos w=16u l=0.13u ng=4
 XMSPN OUTP WAKE VCM VSS sg13_lv_nmos w=4u l=0.13u
 XMSNP OUTN WAKEB VCM VDD sg13_lv_pmos w=16u l=0.13u ng=4

@@ -31,8 +31,8 @@ XRS VS VSS VSS rppd w=1u l=28u b=0
 * M2's drain sat on VP and followed VDD, and its DIBL cost 7 % of the current from 1.2 to
 * 1.08 V; the cascode holds it near Y minus a gate-source voltage
 XMCAS VP Y VM2 VSS sg13_lv_nmos w=2u l=2u
-* PMOS mirror; its output sits at VN, so its drain-source voltage moves with VDD, and at
-* L=0.5 that cost 8 % of the current from 1.2 to 1.08 V; L=1 with W=6 keeps gm/ID near 8
+* PMOS mirror; its output sits at VN, so its drain-source voltage moves with VDD, and L=1
+* (W=6 for gm/ID near 8) keeps its channel-length modulation small
 XMPA VP VP VDD VDD sg13_lv_pmos w=6u l=1u
 XMPB VN VP VDD VDD sg13_lv_pmos w=6u l=1u
 XCVP VP VDD cap_cmim w=5u l=5u
@@ -53,9 +53,9 @@ XMOFFC VCM ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMOFFS VSF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * CTAT reference
-* MC1's gate-source voltage at the PTAT current falls about 1 mV/K, and MC2 forces it
-* across the rppd; the current adds to the PTAT one at VND, so that the transconductor's
-* gm rather than its current holds over temperature
+* MC1's gate-source voltage at the PTAT current falls 0.22 mV/K (0.353 V at -40 C, 0.325 V
+* at 85 C, tt), and MC2 forces it across the rppd; the current adds to the PTAT one at VND,
+* so that the transconductor's gm rather than its current holds over temperature
 XMPP Y VP VDD VDD sg13_lv_pmos w=6u l=1u
 XMC1 Y X VSS VSS sg13_lv_nmos w=4u l=1u
 XRC X VSS VSS rppd w=0.5u l=70u b=0
@@ -97,7 +97,7 @@ XMTG3P G3 TB3 Y VDD sg13_lv_pmos w=0.5u l=0.13u
 XMTG3N G3 TB3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * trim DAC, I0 = 7 units and bits of 1, 2, 4 and 8 units
-* conversion gain goes as about I^0.9 at code 0 and I^0.6 at code 15, so Ilsb/I0 = 1/7
+* conversion gain goes as about I^0.8 at code 0 and I^0.6 at code 15, so Ilsb/I0 = 1/7
 * keeps the first step under 1 dB and the span over 6.4 dB at every corner
 * The bits need no gating by EN: with VND and Y clamped low every unit is off.
 XMU00 DD0 VND VSS VSS sg13_lv_nmos w=1u l=1u
@@ -129,7 +129,7 @@ XMU47 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
 XMS4 VPD G3 DD4 VSS sg13_lv_nmos w=16u l=0.13u ng=4
 
 * DAC output mirror
-* two 6u/0.5u units carry up to 75 uA at code 15 with 0.35 V to spare at slow_cold
+* two 6u/0.5u units carry 83 uA at code 15 (tt) with 0.49 V across them
 XMPD1 VPD VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
 XMPD2 VPD VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
 XMPO1 RB0 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
@@ -138,7 +138,7 @@ XMPO2 RB0 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
 * VBIAS replica
 * one 4u finger of the 32u/8-finger transconductor, so 1:8 in current
 * the main branch carries the same series switches as the boost branches
-* 8u drops under 50 mV, so the DAC mirror keeps 0.4 V across it at 1.08 V (2u dropped 0.25 V)
+* 8u drops 0.12 V (tt); 2u dropped 0.25 V and squeezed the DAC mirror at 1.08 V
 XMWS0 RB0 ENB VBIAS VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XMR0 RD0 VBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u
 XMRS0 VBIAS ENL RD0 VSS sg13_lv_nmos w=4u l=0.13u
@@ -168,7 +168,6 @@ XMPC0 VPC VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
 XMPC1 VPC VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
 XMOFFM VPC ENL VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-
 * VSF sink reference
 * 35 uA into 3.5u at L=0.5 sets the 50u sink to 0.5 mA
 XMPS0 VSF VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
@@ -188,7 +187,7 @@ XRC0 FC0 FS0 VSS rppd w=1u l=55u b=0
 XMCS0 FS0 ENL VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * wake boost of VCM
-* 24 times the replica recharges the four 2 pF coupling capacitors in about 10 ns
+* 24 times the replica, to recharge the four 2 pF coupling capacitors while WAKE is high
 * a copy of VCM with its own replica at VC1, joined to VCM by one transmission gate, so that
 * WAKE and WAKEB, which move a few hundred ps apart, part two nodes at one voltage
 XMPCW VCM1 VPC VDD VDD sg13_lv_pmos w=96u l=0.2u ng=24
@@ -219,7 +218,5 @@ XMW2P WAKEB W1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XMW2N WAKEB W1 VSS VSS sg13_lv_nmos w=4u l=0.13u
 XMW3P WAKE WAKEB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XMW3N WAKE WAKEB VSS VSS sg13_lv_nmos w=4u l=0.13u
-
-
 
 .ends bias_gen

@@ -78,7 +78,8 @@ Bias generator
   on VBIAS (0.56 V from 1.08 V at slow_cold) neither device of the gate conducts
   well and the VBIAS start-up slowed from 37 to 55 ns, so VBIAS keeps its separate
   switches; on VCM (near VDD) the PMOS conducts well, and the gate is kept. The VCM
-  release now moves VCM by under 1 % (slow_cold, scratch run of the startup deck).
+  release now kicks VCM by about 3 % for a few nanoseconds instead of pulling it 23 %
+  down (slow_cold, scratch run of the startup deck).
 - **Follower gates slow at slow_cold.** With the VCM kick gone, the startup run
   at slow_cold still took 58 ns: the 4u PMOS wake switches in bb_coupling see only
   0.77 V of gate drive from VCM and needed 60 ns to pull the follower gates up.

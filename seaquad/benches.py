@@ -59,12 +59,14 @@ def detrended_tone(t, v, freq, start, stop):
     return measure.tone_on_ramp(t, v, freq, start, stop, highest=GRID_HZ)
 
 
+def path_gains(t, paths, p_dbm, start, stop, tone=TONE_HZ):
+    """Conversion gain in dB of each differential baseband waveform."""
+    return [measure.conversion_gain_db(abs(detrended_tone(t, v, tone, start, stop)), p_dbm) for v in paths]
+
+
 def tone_gains(folder, p_dbm, start, stop, columns=2):
     data = measure.read_wrdata(folder / "out.txt", columns)
-    t = data[0]
-    gains = [measure.conversion_gain_db(abs(detrended_tone(t, v, TONE_HZ, start, stop)), p_dbm)
-             for v in data[1:3]]
-    return gains, data
+    return path_gains(data[0], data[1:3], p_dbm, start, stop), data
 
 
 def check_bias(folder):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from seaquad import measure
 from seaquad.measure import MeasureError
-from seaquad.benches import detrended_tone
+from seaquad.benches import path_gains
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -25,8 +25,7 @@ def run_folder():
 def convert(arguments):
     data = measure.read_wrdata(run_folder() / "out.txt", 2)
     t = data[0]
-    gains = [measure.conversion_gain_db(abs(detrended_tone(t, v, arguments.tone, arguments.start, t[-1])),
-                                        arguments.prf) for v in data[1:]]
+    gains = path_gains(t, data[1:], arguments.prf, arguments.start, t[-1], arguments.tone)
     print(f"convert: I {gains[0]:.3f} dB, Q {gains[1]:.3f} dB")
     measure.print_figure("gain_i_db", gains[0])
     measure.print_figure("gain_q_db", gains[1])
@@ -55,8 +54,7 @@ def noise(arguments):
     density = _noise_density(folder / "noise.txt")
     data = measure.read_wrdata(folder / "gain.txt", 2)
     t = data[0]
-    gain_db = measure.conversion_gain_db(abs(detrended_tone(t, data[1], arguments.tone, arguments.start, t[-1])),
-                                         arguments.prf)
+    gain_db = path_gains(t, data[1:2], arguments.prf, arguments.start, t[-1], arguments.tone)[0]
 
     # both sidebands carry the 50 ohm source noise to the output
     source = 2 * (10 ** (gain_db / 20) / 2) ** 2 * 4 * BOLTZMANN * T0 * 50
@@ -108,7 +106,6 @@ def startup(arguments):
     for case, name, t_from, stop in START_CASES:
         data = runs[name]
         t = data[0]
-        threshold = 0.5 * float(data[4].max())
         if stop == "wake":
             # judged while WAKE holds the boost, up to 1 ns before WAKE starts to fall,
             # because WAKEB releases the boost ahead of WAKE; the wake bench judges the release
@@ -205,9 +202,7 @@ def dac(arguments):
     gains = []
     for code in range(DAC_CODES):
         data = measure.read_wrdata(folder / f"dac_code{code}", 2)
-        t = data[0]
-        pair = [measure.conversion_gain_db(abs(detrended_tone(t, v, arguments.tone, *DAC_WINDOW_S)),
-                                           arguments.prf) for v in data[1:]]
+        pair = path_gains(data[0], data[1:], arguments.prf, *DAC_WINDOW_S, arguments.tone)
         print(f"dac: code {code:2d}, I {pair[0]:.3f} dB, Q {pair[1]:.3f} dB", flush=True)
         gains.append(pair)
     spans, largest, smallest = dac_figures(gains)

@@ -21,7 +21,7 @@ Each mixer core has two branches, an NMOS transconductor with an NMOS switch on 
 and an rppd load. The bias generator holds the transconductors' gm over temperature and
 supply with a PTAT beta-multiplier current plus a CTAT current, and sets their current with
 a binary-weighted DAC of repeated units into a replica (VBIAS). After EN rises, a wake timer
-holds WAKE high for 60 to 90 ns, which boosts the VBIAS and VCM replicas and shorts the
+holds WAKE high for 55 to 83 ns (startup bench), which boosts the VBIAS and VCM replicas and shorts the
 coupling resistors. With EN low, every current path is cut and the pins sit at VSS.
 
 ## Sign-off and tools
