@@ -299,6 +299,24 @@ def s11_db(v_phasor, i_phasor, z0=50.0, *, direction):
     return 20.0 * math.log10(reflection) if reflection > 0 else -math.inf
 
 
+def iq_balance(i_phasor, q_phasor):
+    """Gain of Q over I in dB, and the phase of Q relative to I in degrees, in (-180, 180]."""
+    phasors = []
+    for name, value in (("I", i_phasor), ("Q", q_phasor)):
+        try:
+            phasor = complex(value)
+        except (TypeError, ValueError):
+            raise MeasureError(f"iq balance: the {name} phasor is not a number: {value!r}") from None
+        if not (math.isfinite(phasor.real) and math.isfinite(phasor.imag)):
+            raise MeasureError(f"iq balance: the {name} phasor is not finite")
+        if phasor == 0:
+            raise MeasureError(f"iq balance: the {name} phasor is zero")
+        phasors.append(phasor)
+    ratio = phasors[1] / phasors[0]
+    phase = math.degrees(math.atan2(ratio.imag, ratio.real))
+    return 20.0 * math.log10(abs(ratio)), (180.0 if phase == -180.0 else phase)
+
+
 def worst(values, sense):
     """Lowest of values for a row with a min (sense 'min'), highest for a row with a max ('max')."""
     if sense not in ("min", "max"):

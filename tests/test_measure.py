@@ -291,3 +291,32 @@ def test_tone_on_ramp_refuses_short_or_broken_data():
         measure.tone_on_ramp(t, np.full_like(t, np.nan), 100e6, 20e-9, 40e-9)
     with pytest.raises(MeasureError):
         measure.tone_on_ramp(t[:10], t[:10], 100e6, 0.0, 40e-9)
+
+
+# I/Q balance
+
+def test_iq_balance_of_known_tones():
+    time = np.linspace(0, 20e-9, 4001)
+    i_wave = 0.05 * np.cos(2 * np.pi * 100e6 * time)
+    q_wave = 0.1 * np.cos(2 * np.pi * 100e6 * time + np.radians(87.0))
+    phasors = [measure.tone(time, wave, 100e6, 0, 20e-9) for wave in (i_wave, q_wave)]
+    gain_db, phase_deg = measure.iq_balance(*phasors)
+    assert gain_db == pytest.approx(6.0206, abs=0.01)
+    assert phase_deg == pytest.approx(87.0, abs=0.05)
+
+    # swapped order flips both signs
+    gain_db, phase_deg = measure.iq_balance(*reversed(phasors))
+    assert gain_db == pytest.approx(-6.0206, abs=0.01)
+    assert phase_deg == pytest.approx(-87.0, abs=0.05)
+
+
+def test_iq_balance_wraps_into_half_open_range():
+    assert measure.iq_balance(1, -1)[1] == pytest.approx(180.0)
+    assert measure.iq_balance(1j, -1j)[1] == pytest.approx(180.0)
+    assert measure.iq_balance(1, complex(-1, -1e-9))[1] == pytest.approx(-180.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("pair", [(0, 1), (1, 0), (float("nan"), 1), (1, "garbled"), (None, 1)])
+def test_iq_balance_refuses_bad_phasors(pair):
+    with pytest.raises(MeasureError):
+        measure.iq_balance(*pair)
