@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each design failure met so far, with its cause and its fix. Figures are from the
-schematic (no layout is drawn yet), from ``signoff sim signoff/seaquad.toml BENCH
+schematic unless an entry says otherwise, from ``signoff sim signoff/seaquad.toml BENCH
 --corner C`` runs or from scratch ngspice runs of the same decks, as each entry says.
 
 Measurement code
@@ -141,3 +141,23 @@ Simulation cost
   twice the CPU time of the default ``reltol=1e-3`` with a 10 ps step and ``gear``,
   and the gains differed by 0.13 dB (7.08 and 6.76 dB against 6.95 and 6.61 dB, tt).
   The benches use the default reltol with gear.
+
+LO buffer layout
+----------------
+
+The cell is drawn by ``layout/lo_buffer.py``. The entries below were found with
+``signoff run`` (``--only drc,lvs``) on a scratch analog configuration that lists the
+cell alone.
+
+- **pSD gap between the enable PMOS and the header.** With 0.6 um between their
+  active areas, the two PCells' pSD ended 0.24 um apart (pSD.b, 0.31 um). The devices
+  are now 0.7 um apart, so their pSD merges.
+- **Hold gate strip too small.** The Metal1 strip over the single gate contact of the
+  hold device was 0.079 um2 (M1.d, 0.09 um2). It is 0.05 um longer at each end.
+- **Fixed bus ends under other sizes.** The script was run with scratch netlists of
+  larger drivers (25u/13 to 50u/20 PMOS, 10u/5 to 20u/10 NMOS) to check that a size
+  change stays clean. With a 16-finger PMOS driver the RAIL bus stopped short of the
+  last source strip, and with an NMOS driver as long as its PMOS the OUT bus over the
+  PMOS stopped short of the OUT stub. In both cases LVS split the driver into two
+  devices. The bus ends now follow the strips, and the driver group is placed from the
+  longer of its two rows. Every variant then passed DRC and LVS.
