@@ -7,7 +7,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 BENCHES := convert gain trim p1db s11 wake powerdown baseband dac startup lostart noise
 
-.PHONY: all deps gmid test signoff check convert pending clean $(BENCHES)
+GDS := build/gds/rf_core.gds
+EXTRACTED := build/extracted/rf_core_fingers.spice
+LAYOUT_PNG := doc/rf_core_layout.png
+
+.PHONY: all deps gmid test layout gds layout-png signoff check convert pending clean core $(BENCHES)
 
 all: check
 
@@ -15,7 +19,7 @@ all: check
 deps: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --no-cache-dir numpy pytest
+	$(VENV)/bin/python -m pip install --quiet --no-cache-dir numpy pytest klayout psutil
 	touch $@
 
 # build the gm/ID tables from ngspice sweeps
@@ -25,6 +29,20 @@ gmid: deps
 # run the project's own tests
 test: deps
 	$(VENV)/bin/python -m pytest -q tests
+
+# draw the RF core, extract it and merge the fingers that Magic writes one by one
+gds: $(GDS)
+$(GDS): $(VENV)/.done layout/rf_core.py layout/lo_buffer.py
+	$(VENV)/bin/python layout/rf_core.py rf_core $@
+
+layout: $(EXTRACTED)
+$(EXTRACTED): $(GDS) circuits/rf_core.spice circuits/mixer_core.spice circuits/lo_buffer.spice layout/extract.toml
+	signoff extract layout/extract.toml rf_core
+	$(VENV)/bin/python -m seaquad.extracted build/extracted/rf_core.spice $@
+
+# picture of the drawn core for the docs
+layout-png: $(GDS)
+	$(VENV)/bin/python tools/layout_png.py $(GDS) $(LAYOUT_PNG) 480
 
 # sign off every configuration
 signoff: deps
@@ -37,13 +55,17 @@ pending:
 	@echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 
 # the open items are printed whatever the verdict
-check: gmid test
+check: gmid test layout
 	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # one bench at one corner, for example make gain CORNER=slow_cold
-$(BENCHES): deps
+$(BENCHES): deps layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the core's own row, on the drawn core alone
+core: deps layout
+	signoff sim signoff/rf_core.toml core --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -20,21 +20,4 @@ XBIN LO180 ENL LOIN VDD VSS lo_buffer
 XBQP LO90 ENL LOQP VDD VSS lo_buffer
 XBQN LO270 ENL LOQN VDD VSS lo_buffer
 
-* estimated wire loads
-* about 0.15 fF per um of routing: RFG 150 um to both cores, LO pins 100 um,
-* switch gates 60 um, mixer outputs 40 um to the core edge
-XWRFG RFG VSS cparasitic c=22f
-XWLO0 LO0 VSS cparasitic c=15f
-XWLO90 LO90 VSS cparasitic c=15f
-XWLO180 LO180 VSS cparasitic c=15f
-XWLO270 LO270 VSS cparasitic c=15f
-XWGIP LOIP VSS cparasitic c=9f
-XWGIN LOIN VSS cparasitic c=9f
-XWGQP LOQP VSS cparasitic c=9f
-XWGQN LOQN VSS cparasitic c=9f
-XWIP IP VSS cparasitic c=6f
-XWIN IN VSS cparasitic c=6f
-XWQP QP VSS cparasitic c=6f
-XWQN QN VSS cparasitic c=6f
-
 .ends rf_core

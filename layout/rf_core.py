@@ -274,10 +274,24 @@ def draw_mixer_core(layout):
     return core, geometry
 
 
-def draw_rf_core(layout, buffer):
+class Buffer:
+    """The LO buffer cell and where its pins lie, as drawn."""
+
+    def __init__(self, layout, module):
+        pins = {}
+        self.cell = module.draw(layout, pins)
+        self.WIDTH = pins["VSS"][1][2]
+        self.HEIGHT = pins["VDD"][1][3]
+        self.X_IN = (pins["IN"][1][0] + pins["IN"][1][2]) / 2
+        self.X_OUT = (pins["OUT"][1][0] + pins["OUT"][1][2]) / 2
+        self.Y_ENL = (pins["ENL"][1][1] + pins["ENL"][1][3]) / 2
+
+
+def draw_rf_core(layout, module):
     """Cblk, the I core above the RF axis and the Q core mirrored below it, with their LO buffers."""
     top = Canvas(layout, "rf_core")
     mixer, geometry = draw_mixer_core(layout)
+    buffer = Buffer(layout, module)
 
     # Cblk on the axis at the west edge, RF on its top plate
     cblk_outline = CBLK_SIDE + 1.2
@@ -304,7 +318,7 @@ def draw_rf_core(layout, buffer):
     row = feed_top + BUFFER_LIFT
     left = centre - BUFFER_GAP / 2 - buffer.WIDTH
     right = centre + BUFFER_GAP / 2 + buffer.WIDTH
-    cell = buffer.draw(layout)
+    cell = buffer.cell
     pins = {}
     for sign, names in ((1, ("LO0", "LO180")), (-1, ("LO90", "LO270"))):
         y = sign * row
@@ -331,9 +345,10 @@ def draw_rf_core(layout, buffer):
     # VBIAS from the west edge to both cores' Rg
     vbias = geometry["vbias_y"] + rfg_offset
     x_join = mixer_x + geometry["west"] + 0.8
-    top.box(METAL3, x_join - 0.3, -vbias - 0.3, x_join + 0.3, vbias + 0.3)
-    top.box(METAL3, 0, -0.3, x_join, 0.3)
-    top.label(METAL3, "VBIAS", 1.0, 0)
+    entry = vbias + 1.5
+    top.box(METAL3, x_join - 0.3, -vbias - 0.3, x_join + 0.3, entry + 0.3)
+    top.box(METAL3, 0, entry - 0.3, x_join, entry + 0.3)
+    top.label(METAL3, "VBIAS", 1.0, entry)
 
     # outputs east as matched pairs
     east = right + RING_CLEAR + RING_W
