@@ -161,3 +161,36 @@ cell alone.
   PMOS stopped short of the OUT stub. In both cases LVS split the driver into two
   devices. The bus ends now follow the strips, and the driver group is placed from the
   longer of its two rows. Every variant then passed DRC and LVS.
+
+RF core layout
+--------------
+
+The core is drawn by ``layout/rf_core.py``, which places the LO buffer cell of
+``layout/lo_buffer.py``. The entries below were found with ``signoff run
+--only drc,lvs`` on scratch analog configurations of the mixer core alone and of
+the whole core, and with ``signoff sim signoff/seaquad.toml convert --corner tt``.
+
+- **Inner metals of via stacks too small.** The kit's ``via_stack`` PCell draws
+  each inner metal only as large as its cut, under the least area of Metal2 to
+  Metal4 (M2.d, 0.144 um2). Every stack now gets 0.4 um pads on its inner metals.
+- **Rg on the axis.** The first mixer core put the head of Rg on the RFG bus,
+  which lies on the axis, so the Q core's mirror image drew its own Rg head over
+  it. The head now sits 0.75 um above the bus, with a Metal2 strap down to it.
+- **VBIAS shorted to RFG.** The first VBIAS entry ran along the axis on Metal3 and
+  crossed the via stack that takes RFG from Cblk's bottom plate down to Metal2, so
+  LVS found the Rg ends and the transconductor gates on one net. VBIAS now enters
+  1.5 um above the I core's VBIAS line.
+- **Magic's fingers simulate a larger gate fringe.** Magic extracts every finger
+  as a device of its own with ng=1. The kit's model divides the outer fringe
+  capacitance (``cfrw``) by ng, because it is fitted to whole devices, so a finger
+  extracted alone carries the fringe of a whole device. For one 16 um switch of
+  four fingers, the drain current's response to the gate at 1 GHz gives 10.3 fF of
+  gate-drain capacitance as four fingers and 7.7 fF as one device of four fingers
+  (scratch ngspice run, tt, same areas and perimeters). With the extracted core,
+  the convert bench read 5.98 dB in 47 s of CPU from Magic's netlist and 6.59 dB in
+  28 s from the same netlist with its fingers merged, against 6.50 dB in 28 s from
+  the schematic (tt, code 8, 3.96 GHz). ``make layout`` therefore merges the fingers
+  that share every terminal and length into one device (``seaquad/extracted.py``),
+  summing widths, areas and perimeters and counting ng, and both configurations
+  simulate that netlist through the ``extracted`` key. Every wiring capacitor of
+  Magic's extraction is kept.
