@@ -243,7 +243,9 @@ def draw_mixer_core(layout):
     top = cap_y + cap_outline
     for x_feed, track in zip(lo_feed, (lop_track, lon_track)):
         core.via(METAL2, METAL4, x_feed, sum(track) / 2)
-        core.box(METAL4, x_feed - 0.15, sum(track) / 2, x_feed + 0.15, top)
+
+        # end both feeds level with the lower track, so that LOP and LON see equal wire
+        core.box(METAL4, x_feed - 0.15, sum(lop_track) / 2, x_feed + 0.15, top)
 
     # gate bias feed and RFG top-up capacitor west of the ring
     rfg_y = sum(rfg_bus) / 2
