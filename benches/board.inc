@@ -6,7 +6,8 @@
 
 * RF coil
 * Q of 10 at the middle band, as a series loss
-.param lcoil=3.2n
+* 3.0 nH keeps the gate voltage flat over the bands, with S11 worst at the 3.192 GHz edge
+.param lcoil=3.0n
 .param rcoil='2*3.14159265*3.96e9*lcoil/10'
 
 * supply

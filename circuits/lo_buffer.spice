@@ -16,10 +16,11 @@ XCRAIL RAIL VSS cap_cmim w=26u l=26u
 XCIN IN GATE cap_cmim w=16u l=16u
 
 * self-biased first stage
-* PMOS at 2.5 times the NMOS puts the trip point near mid-rail at tt and ss
+* PMOS at 2.5 times the NMOS puts the trip point near mid-rail at tt and ss; at 20u/8u it
+* drives the output stage with edges of 40 ps rather than 45 ps at the switch gate (ss)
 XRFB FIRST GATE VSS rppd w=0.5u l=20u b=0
-XM1P FIRST GATE RAIL VDD sg13_lv_pmos w=10u l=0.13u ng=5
-XM1N FIRST GATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XM1P FIRST GATE RAIL VDD sg13_lv_pmos w=20u l=0.13u ng=10
+XM1N FIRST GATE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * output driver
 * one switch gate and its wire (about 50 fF); a third stage lost full swing at slow_hot

@@ -12,23 +12,25 @@ XMTP DP RFG VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
 XMTN DN RFG VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
 
 * switches
-* 25 uA/um at 0.4 mA (gm/ID 10), so the drop keeps the transconductor drain near 0.35 V at 1.08 V
-XMSP OUTP LOP DP VSS sg13_lv_nmos w=16u l=0.13u ng=4
-XMSN OUTN LON DN VSS sg13_lv_nmos w=16u l=0.13u ng=4
+* 17 uA/um at 0.4 mA (gm/ID 11.5): the lower 1/gm refills DP sooner after each LO edge, which
+* flattens the gain over the bands; fingers of 4 um match the transconductor's for the layout
+XMSP OUTP LOP DP VSS sg13_lv_nmos w=24u l=0.13u ng=6
+XMSN OUTN LON DN VSS sg13_lv_nmos w=24u l=0.13u ng=6
 
 * loads
-* 260 ohm/sq x 2.2 sq plus heads gives about 610 ohm
-XRLP VDD OUTP VSS rppd w=2u l=4.4u b=0
-XRLN VDD OUTN VSS rppd w=2u l=4.4u b=0
+* 260 ohm/sq x 1.9 sq plus heads gives about 525 ohm, low enough that every process corner
+* trims to code 5 to 7, where the transconductor current keeps the band tilt small
+XRLP VDD OUTP VSS rppd w=2u l=3.75u b=0
+XRLN VDD OUTN VSS rppd w=2u l=3.75u b=0
 
 * LO filter
-* 0.66 pF with 610 ohm puts the output pole near 400 MHz
+* 0.66 pF with 525 ohm puts the output pole near 460 MHz
 XCFP OUTP VSS cap_cmim w=21u l=21u
 XCFN OUTN VSS cap_cmim w=21u l=21u
 
 * gate capacitance top-up
-* the four transconductor gates give about 0.2 pF at tt, so 96 fF a core and the RFG wire
-* bring the node to about 0.41 pF, the value the input match is tuned for
-XCRF RFG VSS cap_cmim w=8u l=8u
+* 36 fF a core, the four gates and the RFG wire give about 0.33 pF (ss); a larger node raises
+* the Q of the input match and tilts the gain down towards 4.488 GHz
+XCRF RFG VSS cap_cmim w=4.9u l=4.9u
 
 .ends mixer_core

@@ -6,8 +6,7 @@
 .subckt rf_core RF VBIAS LO0 LO90 LO180 LO270 ENL IP IN QP QN VDD VSS
 
 * DC block
-* 2 pF keeps the VBIAS recharge short at every wake and still matches with a 3.2 nH coil,
-* which centres the match near 4 GHz under LO switching
+* 2 pF keeps the VBIAS recharge short at every wake and still matches with a 3.0 nH coil
 XCBLK RF RFG cap_cmim w=36.5u l=36.5u
 
 * mixer cores, mirrored about the RF feed

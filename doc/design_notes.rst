@@ -132,7 +132,285 @@ RF core and trim
   span 6.47 dB (fast_hot) in the CI run of commit 530f242.
 - **Switch width.** Scratch runs at slow_cold and code 8: an 8u switch loses 0.7 dB
   and a 32u switch gains 0.4 dB, the same at 3.96 and 4.488 GHz and at 27 C, so the
-  trim would take either back. The switch stays 16u.
+  trim would take either back. The switch stayed 16u until the band tilt work below
+  moved it to 24u.
+
+Band tilt after trim
+--------------------
+
+The macro is trimmed once at 3.96 GHz and used in all three bands, so the trim bench
+converts 3.432 and 4.488 GHz at the trimmed code as well, still at 27 C and 1.2 V, and
+prints the value of I or Q farthest from 5 dB as gain_trim_db (review item V1). On the
+first cut (commit 1b0fc80) the ss models trimmed to code 4 and converted at 5.27, 4.89
+and 4.10 dB, so the high band lay 0.9 dB under 5 dB.
+
+The attempts in the table were judged by scratch whole-circuit runs built like the
+convert deck (60 ns from the operating point, RF at LO + 100 MHz, the RFG node saved
+too), on the ss models with wcs passives at 27 C and 1.2 V. Each run after the first
+row carries 3 fF on each DP and DN node in place of the drawn core. The figures are
+the I gains in dB, and Q agrees within 0.03 dB. Each step keeps the ones marked kept
+before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 6 10 10 8 10
+
+   * - Step
+     - Change
+     - Code
+     - 3.432 GHz
+     - 4.488 GHz
+     - Tilt
+     - Kept
+   * - 0
+     - first cut, no DP load
+     - 4
+     - 5.27
+     - 4.10
+     - 1.17
+     -
+   * - 0
+     - first cut, 3 fF on DP and DN
+     - 4
+     - 5.14
+     - 3.90
+     - 1.24
+     -
+   * - 1
+     - coil 3.2 to 3.15 nH, RFG top-up 96 to 56 fF a core
+     - 4
+     - 5.21
+     - 4.42
+     - 0.79
+     - until step 5
+   * - 2
+     - LO output stage 1.5 times wider
+     - 4
+     - 5.13
+     - 4.25
+     - 0.88
+     - no
+   * - 3
+     - LO first stage twice as wide (20u and 8u)
+     - 4
+     - 5.29
+     - 4.66
+     - 0.63
+     - yes
+   * - 3a
+     - LO first stage three times as wide
+     - 4
+     - 5.19
+     - 4.74
+     - 0.45
+     - no
+   * - 3b
+     - ideal 20 ps LO edges at the switch gates, a bound only
+     - 4
+     - 5.39
+     - 4.85
+     - 0.54
+     - no
+   * - 4
+     - switch 16u to 24u
+     - 4
+     - 5.52
+     - 4.86
+     - 0.66
+     - yes
+   * - 5
+     - coil 3.0 nH, RFG top-up 36 fF a core
+     - 4
+     - 5.46
+     - 4.99
+     - 0.47
+     - yes
+   * - 6
+     - load 610 to 525 ohm
+     - 6
+     - 5.32
+     - 5.04
+     - 0.28
+     - yes
+
+- **Input network.** On the first cut the gate voltage fell 0.85 dB from 3.432 to
+  4.488 GHz and the mixer core 0.32 dB. The coil sees the 150 ohm shunt transformed
+  to R/(1 + Q^2), where Q is the RFG node's, so the real part falls with frequency. At
+  the high band more of the power then goes into the coil's series loss (19 % of the
+  available power against 15 %) and the match is poorer. A smaller RFG capacitance
+  lowers Q and flattens the real part. With a 36 fF top-up the node is about 0.33 pF
+  (ss), and the gate voltage falls 0.12 dB over the bands. The cost is S11 at the
+  3.192 GHz tone, the lowest of the s11 bench, which now sets the worst figure.
+- **LO edges.** At 4.488 GHz the switch gate rose in 45 ps and fell in 39 ps (ss),
+  a fifth of the period. The first stage twice as wide brings the edges to 40 and
+  34 ps. A wider output stage made them slower (48 ps), because the first stage then
+  drives more. The first stage three times as wide looked better at code 4 but read
+  5.37 and 5.03 dB at code 6, no better than twice as wide (5.32 and 5.04 dB).
+- **Tilt at low codes.** With step 5 the trim bench at slow_cold trimmed to code 3 and
+  read 4.85, 4.71 and 4.15 dB, out of the window. The tilt from 3.432 to 4.488 GHz was
+  0.70, 0.47, 0.32 and 0.24 dB at codes 3, 4, 6 and 8, because with less current the
+  switch's 1/gm is larger and DP refills more slowly after each LO edge. Step 6 takes
+  1.2 dB off the code-8 gain, so that the process corners trim to code 6 or 7 with the
+  3 fF load.
+- **Tester target.** After step 6, 4.488 GHz converts about 0.3 dB under 3.96 GHz and
+  3.432 GHz up to 0.13 dB over it, and one code moves the gain by 0.4 to 0.5 dB. With a
+  target of 5.0 dB the trim bench read 4.57 (tt, code 6), 4.46 (ss, code 5) and
+  5.21 dB (ff, code 7). The tester's target (TARGET_DB) is now 5.1 dB, which puts the
+  spread of the bands across the 5 dB centre.
+- **Wider switch.** A 32u switch on top of step 6 gains 0.10 dB at the trim condition
+  and 0.11 dB at the V4 crossing below (ff, code 7), so the trim takes it back. The
+  switch stays 24u.
+
+The trim bench gives the figures below on the ss, tt and ff models at 27 C and 1.2 V.
+The first three rows were run with 3 fF on each DP and DN node in a scratch copy of
+the worktree, the last three on the schematic as committed, each with ``signoff sim
+signoff/seaquad.toml trim --corner C``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 14 14 14 14
+
+   * - Corner
+     - Code
+     - 3.432 GHz, I and Q
+     - 3.96 GHz
+     - 4.488 GHz
+     - gain_trim
+   * - tt, 3 fF
+     - 7
+     - 5.36, 5.36
+     - 5.31, 5.33
+     - 5.07, 5.06
+     - 5.36
+   * - slow_cold, 3 fF
+     - 6
+     - 5.32, 5.31
+     - 5.31, 5.28
+     - 5.04, 5.03
+     - 5.32
+   * - fast_hot, 3 fF
+     - 7
+     - 5.20, 5.21
+     - 5.07, 5.08
+     - 4.95, 4.94
+     - 5.21
+   * - tt
+     - 6
+     - 4.98, 5.00
+     - 4.97, 5.01
+     - 4.70, 4.70
+     - 4.70
+   * - slow_cold
+     - 5
+     - 4.90, 4.90
+     - 4.86, 4.91
+     - 4.62, 4.62
+     - 4.62
+   * - fast_hot
+     - 7
+     - 5.28, 5.27
+     - 5.13, 5.15
+     - 5.09, 5.08
+     - 5.28
+
+The other locked rows that the change touches were run once a corner with ``signoff sim
+-j 1 --samples 0 signoff/seaquad.toml BENCH --corner C``. The gain row and the active
+current were run with the 3 fF DP load, the others on the schematic as committed. The
+first cut's figures (CI run of commit 530f242, in the README) are in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 16
+
+   * - Row
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - gain, dB
+     - 5.06 (4.49)
+     - 4.58 (3.53)
+     - 4.36 (3.43)
+     - 4.28 (4.05)
+   * - s11, dB
+     - -8.85 (-11.1)
+     - -8.55 (-10.6)
+     - -8.28 (-10.6)
+     - -9.31 (-11.3)
+   * - p1db, dBm
+     - -0.2 (-0.7)
+     - -4.0 (-4.4)
+     - -2.5 (-3.7)
+     - 1.3 (1.2)
+   * - idd_active, mA
+     - 6.25 (5.62)
+     -
+     -
+     -
+   * - lo_startup, ns
+     - 2.5 (3.3)
+     - 4.3 (5.7)
+     - 4.3 (5.7)
+     - 1.7 (2.1)
+   * - dac_span, dB
+     - 7.12 (7.13)
+     - 7.21 (7.26)
+     - 7.23 (7.15)
+     - 6.53 (6.47)
+   * - dac_step, dB
+     - 0.99 (0.92)
+     - 0.94 (0.95)
+     - 0.95 (0.95)
+     - 0.90 (0.84)
+   * - dac_monotonic, dB
+     - 0.19 (0.22)
+     - 0.23 (0.24)
+     - 0.23 (0.22)
+     - 0.15 (0.23)
+
+The wake bench at slow_cold reads 103.8 ns (105) and the powerdown bench at fast_hot
+1.70 uA (1.64). The mismatch rows (dac_step_mismatch, dac_monotonic_mismatch,
+wake_mismatch), the wake and powerdown benches at the other corners, and the baseband,
+startup and noise benches were not run after the change.
+
+Weakest crossing and drain node
+-------------------------------
+
+- **Fast and hot at low supply (V4).** On the ff models at 1.08 V and 85 C with bcs
+  passives, the trimmed code converted 4.488 GHz at 2.82 dB on the first cut. It now
+  converts at 3.25 dB with the 3 fF DP load (code 7, ``signoff sim
+  signoff/seaquad.toml gain --corner fast_hot --at vdd=1.08``). Of the 1.7 dB between
+  the trim condition and this crossing, the heat takes 1.1 dB and the supply 0.6 dB
+  (scratch runs at 85 C and 1.2 V, and at 27 C and 1.08 V), nearly all in the mixer
+  core. With ideal 20 ps LO edges the heat still costs 1.0 dB, and the transconductor's
+  gm at the operating point falls 0.57 dB from 27 to 85 C (3.93 to 3.68 mS at code 7),
+  which the bias generator sets.
+- **Drain node capacitance (V6).** On the new sizes, at tt, code 8 and 4.488 GHz, the
+  conversion reads 5.63 dB with no wire on DP and DN, 5.50 dB with 3 fF on each and
+  5.27 dB with 10 fF, so each femtofarad costs about 0.04 dB (scratch runs built like
+  the convert deck). On the ss models at code 6, 3 fF costs 0.12 dB. About a third of
+  the loss is at the gate node, since the DP load also loads RFG through the
+  transconductor's gate-drain capacitance. On the first cut, 3 fF cost 0.20 dB at
+  4.488 GHz (ss, code 4) and 10 fF cost 0.41 dB (tt, code 8). The drawn core must keep
+  the DP strap within the 3 fF budget, or the trim window loses its margin at the high
+  band.
+
+Quadrature
+----------
+
+The convert post prints the phase of Q relative to I from the two baseband phasors
+(quad_phase_deg) and the gain of Q over I (iq_gain_db, printed only), and the project's
+row quad_phase holds the phase to 85 to 95 degrees at every corner (review item V2). On
+the board LO90 lags LO0 by 90 degrees and the RF lies 100 MHz above the LO, so the Q
+tone leads the I tone by 90 degrees. With the RF below the LO, or with the I and Q
+LO pairs exchanged, the phase reads near -90 degrees. The convert bench reads 90.00,
+89.93, 89.95 and 90.03 degrees at tt, slow_cold, slow_hot and fast_hot on the
+schematic.
+
+With LO90 and LO180 swapped at the core (the planted fault ``swapped_lo``), the I pair
+is driven 90 degrees apart. At tt the convert bench then reads 2.76 dB for I against
+5.79 dB without the fault, and 180.0 degrees, so Q equals minus I and the quad_phase
+row fails.
 
 Simulation cost
 ---------------

@@ -3,9 +3,11 @@ Design review
 
 The faults below were found by reading the specification and the plan: R1 to R6
 before design, S1 and S2 in a second reading after the first cut. Nothing was
-simulated in either reading. Each case held for the plan as written. The plan and
-the design were fixed as shown, no limit was eased, and the last column names the
-run that now covers the case. R6's figures are in the README.
+simulated in either reading. V1, V2 and V6 come from a review of the first cut
+(commit 1b0fc80, schematic) that also ran the project's decks with the code, LO or
+corner changed. Each case held for the plan or the design as written. Both were fixed
+as shown, no limit was eased, and the last column names the run that now covers the
+case. R6's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -88,3 +90,38 @@ run that now covers the case. R6's figures are in the README.
        low for 20 ns and then high. The WAKE width after that edge must match
        the first one, and the bias must meet the same 50 ns limit.
      - startup (rows bias_startup and wake_rearm).
+   * - V1
+     - gain_trim was judged at 3.96 GHz alone, although the macro is trimmed once
+       and used in all three bands. On the ss models at 27 C and 1.2 V the trimmed
+       code 4 converted at 5.27, 4.89 and 4.08 dB at 3.432, 3.96 and 4.488 GHz, so
+       the high band lay 0.92 dB under 5 dB while the row passed at 4.89 dB.
+     - high
+     - The trim bench converts the three band centres at the trimmed code and
+       judges the value of I or Q farthest from 5 dB. The band tilt came down
+       through the input match (3.0 nH coil, 36 fF RFG top-up a core), a first LO
+       stage twice as wide, a 24 um switch, and a 525 ohm load that lets every
+       process corner trim to code 5 to 7, where the tilt is small. The
+       tester's target is 5.1 dB.
+     - gain_trim at tt, slow_cold and fast_hot (trim bench, every band printed),
+       and gain at every corner.
+   * - V2
+     - No row compared Q with I. With LO90 and LO180 swapped, the I pair is
+       driven 90 degrees apart, the fundamental falls about 3 dB, the trim wins
+       it back, and every row passed with Q equal to minus I.
+     - medium
+     - The convert post prints the phase of Q relative to I (quad_phase_deg)
+       and their gain ratio (iq_gain_db, printed only). The project's row
+       quad_phase holds the phase to 85 to 95 degrees at every corner.
+     - convert at every corner (row quad_phase), and the planted fault
+       swapped_lo, which must fail it.
+   * - V6
+     - 10 fF of wire on each of DP and DN (about 65 um) took the tt conversion at
+       4.488 GHz and code 8 from 5.91 to 5.50 dB, because the switch refills the
+       node after every LO edge.
+     - medium
+     - Each transconductor and its switch are drawn side by side with 4 um
+       fingers and a short DP strap. The schematic was evaluated with 3 fF on
+       each node in place of the drawn core, and the sensitivity is in the design
+       notes.
+     - gain and gain_trim on the extracted core, once the layout is drawn
+       (rf_core_layout in signoff/pending).

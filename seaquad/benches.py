@@ -123,14 +123,47 @@ def gain():
     measure.print_figure("idd_ma", idd * 1e3)
 
 
+# centre of the gain_trim window, apart from the tester target
+TRIM_CENTRE_DB = 5.0
+
+
+def farthest_from_centre(band_gains, centre=TRIM_CENTRE_DB):
+    """The gain farthest from centre over I and Q of every band, from {lo_hz: (I, Q)}."""
+    values = []
+    for lo_hz in BANDS_HZ:
+        pair = band_gains.get(lo_hz)
+        if pair is None or len(pair) != 2:
+            raise MeasureError(f"trim: no I and Q gains at {lo_hz / 1e9:.3f} GHz")
+        for path, gain in zip("IQ", pair):
+            try:
+                number = float(gain)
+            except (TypeError, ValueError):
+                raise MeasureError(f"trim: the {path} gain at {lo_hz / 1e9:.3f} GHz is {gain!r}") from None
+            if not np.isfinite(number):
+                raise MeasureError(f"trim: the {path} gain at {lo_hz / 1e9:.3f} GHz is {number}")
+            values.append(number)
+    return max(values, key=lambda gain: abs(gain - centre))
+
+
 def trim():
     corner = Corner()
     code, results = trim_search(corner, "trim")
     if UNTRIMMED_CODE not in results:
         raise MeasureError("the search did not probe the untrimmed code")
-    errors = [gain - TARGET_DB for gain in results[code]]
-    farthest = max(errors, key=abs) + TARGET_DB
-    measure.print_figure("gain_trim_db", farthest)
+
+    # convert every band at the trimmed code, under the trim's own supply and temperature
+    band_gains = {TRIM_LO_HZ: results[code]}
+    for lo_hz in BANDS_HZ:
+        if lo_hz not in band_gains:
+            band_gains[lo_hz], _ = converted(corner, f"band{lo_hz / 1e9:.3f}", code, lo_hz,
+                                             vdd=TRIM_VDD, temp=TRIM_TEMP)
+
+    # print each band, then the worst against the window
+    for lo_hz in BANDS_HZ:
+        label = f"{lo_hz / 1e6:.0f}"
+        measure.print_figure(f"trim_i_{label}_db", band_gains[lo_hz][0])
+        measure.print_figure(f"trim_q_{label}_db", band_gains[lo_hz][1])
+    measure.print_figure("gain_trim_db", farthest_from_centre(band_gains))
     measure.print_figure("gain_untrimmed_db", float(np.mean(results[UNTRIMMED_CODE])))
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from seaquad import measure
 from seaquad.measure import MeasureError
-from seaquad.benches import path_gains
+from seaquad.benches import detrended_tone, path_gains
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -25,11 +25,17 @@ def run_folder():
 def convert(arguments):
     data = measure.read_wrdata(run_folder() / "out.txt", 2)
     t = data[0]
-    gains = path_gains(t, data[1:], arguments.prf, arguments.start, t[-1], arguments.tone)
-    print(f"convert: I {gains[0]:.3f} dB, Q {gains[1]:.3f} dB")
+    phasors = [detrended_tone(t, v, arguments.tone, arguments.start, t[-1]) for v in data[1:]]
+    gains = [measure.conversion_gain_db(abs(phasor), arguments.prf) for phasor in phasors]
+
+    # Q leads I by 90 degrees when the RF lies above the LO and LO90 lags LO0, as on the board
+    iq_gain, quad_phase = measure.iq_balance(*phasors)
+    print(f"convert: I {gains[0]:.3f} dB, Q {gains[1]:.3f} dB, Q over I {iq_gain:.3f} dB at {quad_phase:.2f} deg")
     measure.print_figure("gain_i_db", gains[0])
     measure.print_figure("gain_q_db", gains[1])
     measure.print_figure("gain_db", measure.worst(gains, "min"))
+    measure.print_figure("iq_gain_db", iq_gain)
+    measure.print_figure("quad_phase_deg", quad_phase)
 
 
 def s11(arguments):

@@ -14,7 +14,8 @@ OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 TRIM_LO_HZ = 3.96e9
 TONE_HZ = 100e6
 RF_DBM = -30.0
-TARGET_DB = 5.0
+# 0.1 dB over the 5 dB window centre, since 4.488 GHz converts about 0.3 dB under 3.96 GHz
+TARGET_DB = 5.1
 UNTRIMMED_CODE = 8
 BANDS_HZ = (3.432e9, 3.96e9, 4.488e9)
 

@@ -1,5 +1,6 @@
 """Tests of the start-up and LO start-up posts on synthetic waveforms with known answers"""
 
+import argparse
 import math
 
 import numpy as np
@@ -150,3 +151,54 @@ def test_dac_figures_refuse_missing_codes():
         post.dac_figures([(0.0, 0.0)] * 15)
     with pytest.raises(MeasureError):
         post.dac_figures([(0.0,)] * 16)
+
+
+def convert_run(folder, gain_i_db, gain_q_db, q_phase_deg):
+    """Baseband tones at 100 MHz on a drifting offset, with I and Q at the given gains and phase."""
+    t = np.arange(0, 60e-9, 5e-12)
+    half_source = 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (-30 / 10)) / 2
+    drift = 0.02 + 0.1 * t / 60e-9
+    phase = 2 * math.pi * 100e6 * t + 0.4
+    vi = half_source * 10 ** (gain_i_db / 20) * np.cos(phase) + drift
+    vq = half_source * 10 ** (gain_q_db / 20) * np.cos(phase + math.radians(q_phase_deg)) - drift
+    write(folder / "out.txt", t, [vi, vq])
+
+
+def convert_arguments():
+    return argparse.Namespace(tone=100e6, prf=-30.0, start=20e-9)
+
+
+@pytest.mark.parametrize("q_phase, expected", [(90.0, 90.0), (84.0, 84.0), (96.0, 96.0), (-90.0, -90.0)])
+def test_convert_known_gains_and_quadrature(folder, capsys, q_phase, expected):
+    convert_run(folder, 6.0, 5.4, q_phase)
+    post.convert(convert_arguments())
+    found = figures(capsys.readouterr().out)
+    assert found["gain_i_db"] == pytest.approx(6.0, abs=0.01)
+    assert found["gain_q_db"] == pytest.approx(5.4, abs=0.01)
+    assert found["gain_db"] == pytest.approx(5.4, abs=0.01)
+    assert found["iq_gain_db"] == pytest.approx(-0.6, abs=0.01)
+    assert found["quad_phase_deg"] == pytest.approx(expected, abs=0.1)
+
+
+def test_convert_of_swapped_lo_wires_reads_q_opposite_i(folder, capsys):
+    # LO90 on the I- switch leaves Q equal to minus I, 180 degrees
+    convert_run(folder, 4.0, 4.0, 180.0)
+    post.convert(convert_arguments())
+    found = figures(capsys.readouterr().out)
+    assert abs(found["quad_phase_deg"]) == pytest.approx(180.0, abs=0.1)
+    assert found["iq_gain_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_convert_refuses_missing_and_garbled_data(folder):
+    with pytest.raises(MeasureError):
+        post.convert(convert_arguments())
+    convert_run(folder, 6.0, 6.0, 90.0)
+    lines = (folder / "out.txt").read_text().splitlines()
+    lines[200] = lines[200].replace("e", "x", 1)
+    (folder / "out.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        post.convert(convert_arguments())
+    t = np.arange(0, 60e-9, 5e-12)
+    write(folder / "out.txt", t, [np.cos(2 * math.pi * 100e6 * t)])
+    with pytest.raises(MeasureError):
+        post.convert(convert_arguments())

@@ -106,7 +106,10 @@ check took 1645 s; the 16-code DAC bench with its 20 mismatch samples is the lar
 The trim applies the tester stimulus (3.96 GHz LO, RF at -30 dBm and LO + 100 MHz, 27 C,
 1.2 V), measures the baseband tone by a DFT over whole baseband periods, and
 binary-searches the code from 8, keeping the nearer of its two bracketing codes against
-5 dB. `seaquad/trim.py` holds the search, and `python3 -m seaquad.trim --table FILE
---target 5` runs it on a measured table of gain by code. On the whole circuit it runs as
-`python3 -m seaquad.benches trim` inside the `trim` bench, which signoff starts at each
-process corner.
+5.1 dB. The target sits 0.1 dB over the middle of the 4.25 to 5.75 dB window because
+4.488 GHz converts about 0.3 dB under 3.96 GHz. `seaquad/trim.py` holds the search, and
+`python3 -m seaquad.trim --table FILE --target 5.1` runs it on a measured table of gain by
+code. On the whole circuit it runs as `python3 -m seaquad.benches trim` inside the `trim`
+bench, which signoff starts at each process corner. The bench then converts the three band
+centres at the trimmed code, still at 27 C and 1.2 V, and judges the value of I or Q farthest
+from 5 dB (gain_trim).
