@@ -29,8 +29,9 @@ XCFP OUTP VSS cap_cmim w=21u l=21u
 XCFN OUTN VSS cap_cmim w=21u l=21u
 
 * gate capacitance top-up
-* 36 fF a core, the four gates and the RFG wire give about 0.33 pF (ss); a larger node raises
-* the Q of the input match and tilts the gain down towards 4.488 GHz
-XCRF RFG VSS cap_cmim w=4.9u l=4.9u
+* 28 fF a core; with the four gates and the drawn RFG wiring (about 40 fF) the node comes to
+* about 0.33 pF (ss), and a larger node raises the Q of the input match and tilts the gain
+* down towards 4.488 GHz
+XCRF RFG VSS cap_cmim w=4.25u l=4.25u
 
 .ends mixer_core

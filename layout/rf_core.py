@@ -30,13 +30,13 @@ FINGER_W = 4.0
 GATE_L = 0.13
 TRANS_FINGERS = 8          # each transconductor, in units of TRANS_UNIT_FINGERS
 TRANS_UNIT_FINGERS = 4
-SWITCH_FINGERS = 4         # each switch, in units of SWITCH_UNIT_FINGERS over the transconductor units
-SWITCH_UNIT_FINGERS = 2
+SWITCH_FINGERS = 6         # each switch, in units of SWITCH_UNIT_FINGERS over the transconductor units
+SWITCH_UNIT_FINGERS = 3
 DUMMY_FINGERS = 2
-LOAD_W, LOAD_L = 2.0, 4.4
+LOAD_W, LOAD_L = 2.0, 3.75
 FILTER_SIDE = 21.0
 RG_W, RG_L = 2.0, 2.1
-RFG_CAP_SIDE = 8.0
+RFG_CAP_SIDE = 4.25
 
 # mixer core geometry, um
 FINGER_PITCH = 0.51
@@ -194,13 +194,13 @@ def draw_mixer_core(layout):
         core.box(GATPOLY, sx0, switch_bar[0] - 0.01, sx0 + SWITCH_UNIT_FINGERS * FINGER_PITCH + 0.3,
                  switch_bar[1])
         lo_track = lop_track if branch == "P" else lon_track
-        for strip in (0, SWITCH_UNIT_FINGERS):
+        for strip in range(0, SWITCH_UNIT_FINGERS + 1, 2):
             cx = sx0 + 0.15 + strip * FINGER_PITCH
             core.via(GATPOLY, METAL1, cx, sum(switch_bar) / 2)
             core.box(METAL1, cx - 0.15, switch_bar[0] + 0.02, cx + 0.15, lo_track[1] + 0.05)
             core.via(METAL1, METAL2, cx, sum(lo_track) / 2)
         out_track = outp_track if branch == "P" else outn_track
-        for strip in range(1, SWITCH_UNIT_FINGERS, 2):
+        for strip in range(1, SWITCH_UNIT_FINGERS + 1, 2):
             cx = sx0 + 0.07 + strip * FINGER_PITCH + 0.08
             core.box(METAL1, cx - 0.08, switch_top, cx + 0.08, out_track[1])
             core.via(METAL1, METAL3, cx, sum(out_track) / 2)
