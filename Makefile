@@ -5,9 +5,9 @@ CORNER ?= tt
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := convert gain trim p1db s11 wake powerdown baseband dac startup lostart noise
+BENCHES := convert gain trim p1db s11 wake powerdown baseband dac startup lostart noise headroom
 
-.PHONY: all deps gmid test signoff check convert pending clean $(BENCHES)
+.PHONY: all deps gmid test signoff check convert pending crossings clean $(BENCHES)
 
 all: check
 
@@ -40,6 +40,11 @@ pending:
 check: gmid test
 	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+# (JOBS=3 caps the simulations that run at once)
+crossings: deps
+	signoff run $(if $(JOBS),-j $(JOBS)) crossings/crossings.toml
 
 # one bench at one corner, for example make gain CORNER=slow_cold
 $(BENCHES): deps

@@ -19,10 +19,13 @@ Lcoil rfp rfl {lcoil}
 Rcoil rfl rfpin {rcoil}
 
 * LO ports
+* Each phase starts at its own zero crossing, a quarter period after the one before. Started
+* with phase offsets, LO90 and LO270 began at -0.63 and +0.63 V, which left the Q pair's
+* coupling capacitors unbalanced and a differential drift that took 100 ns to decay.
 Vlo0 lo0s 0 dc 0 sin(0 {alo} {flo} 0 0 0)
-Vlo90 lo90s 0 dc 0 sin(0 {alo} {flo} 0 0 -90)
-Vlo180 lo180s 0 dc 0 sin(0 {alo} {flo} 0 0 -180)
-Vlo270 lo270s 0 dc 0 sin(0 {alo} {flo} 0 0 -270)
+Vlo90 lo90s 0 dc 0 sin(0 {alo} {flo} {0.25/flo} 0 0)
+Vlo180 lo180s 0 dc 0 sin(0 {alo} {flo} {0.5/flo} 0 0)
+Vlo270 lo270s 0 dc 0 sin(0 {alo} {flo} {0.75/flo} 0 0)
 Rlo0 lo0s lo0 50
 Rlo90 lo90s lo90 50
 Rlo180 lo180s lo180 50

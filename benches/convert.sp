@@ -10,7 +10,7 @@ Ven ens 0 {vdd}
 
 .control
 save v(bbip) v(bbin) v(bbqp) v(bbqn)
-tran 2p 60n 0 10p
+tran 2p 30n 0 10p
 let vi = v(bbip)-v(bbin)
 let vq = v(bbqp)-v(bbqn)
 wrdata out.txt vi vq

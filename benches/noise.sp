@@ -18,7 +18,7 @@ wrdata noise.txt onoise_spectrum
 * conversion gain of the same deck
 setplot const
 save v(bbip) v(bbin)
-tran 2p 60n 0 10p
+tran 2p 30n 0 10p
 let vi = v(bbip)-v(bbin)
 wrdata gain.txt vi vi
 .endc

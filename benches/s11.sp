@@ -2,6 +2,8 @@ Seaquad input match, LO at each band centre, three tones a band
 
 * tones at -240, +100 and +240 MHz from the LO, off the LO leakage
 * the largest step keeps 32 points a period of the highest tone of each band
+* The post's 20 ns Hann window from 10 ns puts its first null at 100 MHz, on the LO leakage
+* next to the +100 MHz tone; the worst band read -11.062 dB against -11.065 dB from 20 to 60 ns.
 .param code=8 flo=3.432e9 prf=-30
 .param arf='2*sqrt(2*50*1e-3*pwr(10, prf/10))'
 .include circuits/seaquad.spice
@@ -13,21 +15,21 @@ Ven ens 0 {vdd}
 
 .control
 save v(rfp) v(rfs)
-tran 2p 60n 0 8p
+tran 2p 30n 0 8p
 wrdata s11_band0.txt v(rfp) v(rfs)
 
 * middle band
 alterparam flo=3.96e9
 reset
 save v(rfp) v(rfs)
-tran 2p 60n 0 7p
+tran 2p 30n 0 7p
 wrdata s11_band1.txt v(rfp) v(rfs)
 
 * high band
 alterparam flo=4.488e9
 reset
 save v(rfp) v(rfs)
-tran 2p 60n 0 6p
+tran 2p 30n 0 6p
 wrdata s11_band2.txt v(rfp) v(rfs)
 .endc
 .end

@@ -48,9 +48,9 @@ Xdut vdd 0 en t0 t1 t2 t3 rfpin lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn seaquad
 .control
 set wr_singlescale
 * EN at full supply, then EN low for 20 ns and high again
-save v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1a.nsg13_lv_nmos[ids]
+save v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
 tran 0.1n 1200n 0 1n
-wrdata start_edge.txt v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1a.nsg13_lv_nmos[ids]
+wrdata start_edge.txt v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
 
 * EN rising at 0.7 V of a 10 us ramp
 alterparam tr=10u
@@ -59,16 +59,16 @@ alterparam ven2=1.5
 alterparam ven3=1.6
 alterparam dip=0
 reset
-save v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1a.nsg13_lv_nmos[ids]
+save v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
 tran 1n 10.6u 0 4n
-wrdata start_ramp07.txt v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1a.nsg13_lv_nmos[ids]
+wrdata start_ramp07.txt v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
 
 * EN rising at 0.9 V
 alterparam ven1=0.9
 reset
-save v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1a.nsg13_lv_nmos[ids]
+save v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
 tran 1n 10.6u 0 4n
-wrdata start_ramp09.txt v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1a.nsg13_lv_nmos[ids]
+wrdata start_ramp09.txt v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
 
 * EN high at 0.7 V, low at 0.8 V, high again at 0.9 V
 alterparam ven1=0.7
@@ -76,8 +76,8 @@ alterparam ven2=0.8
 alterparam ven3=0.9
 alterparam dip=1
 reset
-save v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1a.nsg13_lv_nmos[ids]
+save v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
 tran 1n 10.6u 0 4n
-wrdata start_toggle.txt v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1a.nsg13_lv_nmos[ids]
+wrdata start_toggle.txt v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -9,23 +9,13 @@ XMELP ENL ENB VDD VDD sg13_lv_pmos w=4u l=0.13u
 XMELN ENL ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * beta-multiplier core
-* three 1u/1u units at about 3.4 uA each sit near gm/ID 15, so gm follows 1/RS
-XMB1A VN VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMB1B VN VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMB1C VN VN VSS VSS sg13_lv_nmos w=1u l=1u
-* K = 4 in repeated units
-XMB2A VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2B VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2C VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2D VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2E VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2F VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2G VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2H VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2I VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2J VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2K VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
-XMB2L VM2 VN VS VSS sg13_lv_nmos w=1u l=1u
+* Units that always conduct together are one instance of 1u/1u fingers. The kit scales
+* each instance's mismatch by its whole gate area, so the group's spread is that of the
+* separate units, and the simulator evaluates one device instead of several.
+* three 1u/1u fingers at about 3.4 uA each sit near gm/ID 15, so gm follows 1/RS
+XMB1 VN VN VSS VSS sg13_lv_nmos w=3u l=1u ng=3
+* K = 4 in the same fingers
+XMB2 VM2 VN VS VSS sg13_lv_nmos w=12u l=1u ng=12
 * rppd like the mixer load, so the gain gm RL tracks over process
 XRS VS VSS VSS rppd w=1u l=28u b=0
 * M2's drain sat on VP and followed VDD, and its DIBL cost 7 % of the current from 1.2 to
@@ -65,19 +55,18 @@ XMOFFZ Z ENL VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMOFFY Y ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * DAC reference
-* five units carry the PTAT and CTAT parts, about 20 uA at tt
-XMPR VND VP VDD VDD sg13_lv_pmos w=6u l=1u
-XMPC3 VND Z VDD VDD sg13_lv_pmos w=6u l=1u
-XMND0 VND VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMND1 VND VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMND2 VND VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMND3 VND VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMND4 VND VND VSS VSS sg13_lv_nmos w=1u l=1u
+* ten 1u/1u fingers carry the PTAT and CTAT parts, about 40 uA at tt
+* VND also feeds the VSF and VCM mirrors and the VCM boost, about 80 um2 of gate, so it
+* carries twice the current it needed for the DAC alone; at 20 uA VCM started 15 ns
+* after EN at slow_cold
+XMPR VND VP VDD VDD sg13_lv_pmos w=12u l=1u ng=2
+XMPC3 VND Z VDD VDD sg13_lv_pmos w=12u l=1u ng=2
+XMND VND VND VSS VSS sg13_lv_nmos w=10u l=1u ng=10
 XMOFFND VND ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * DAC switch gates
 * each gate swings from VSS to Y, so the switches also hold the unit drains near a fixed
-* voltage and the units copy VND whatever VDD; the switches are 2u a unit, so that every
+* voltage and the units copy VND whatever VDD; the switches are 4u a unit, so that every
 * unit drain sits at the same voltage
 XMTI0P TB0 T0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMTI0N TB0 T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -100,51 +89,37 @@ XMTG3N G3 TB3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * conversion gain goes as about I^0.8 at code 0 and I^0.6 at code 15, so Ilsb/I0 = 1/7
 * keeps the first step under 1 dB and the span over 6.4 dB at every corner
 * The bits need no gating by EN: with VND and Y clamped low every unit is off.
-XMU00 DD0 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU01 DD0 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU02 DD0 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU03 DD0 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU04 DD0 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU05 DD0 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU06 DD0 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMS0 VPD Y DD0 VSS sg13_lv_nmos w=14u l=0.13u ng=7
-XMU10 DD1 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMS1 VPD G0 DD1 VSS sg13_lv_nmos w=2u l=0.13u
-XMU20 DD2 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU21 DD2 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMS2 VPD G1 DD2 VSS sg13_lv_nmos w=4u l=0.13u
-XMU30 DD3 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU31 DD3 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU32 DD3 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU33 DD3 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMS3 VPD G2 DD3 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XMU40 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU41 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU42 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU43 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU44 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU45 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU46 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMU47 DD4 VND VSS VSS sg13_lv_nmos w=1u l=1u
-XMS4 VPD G3 DD4 VSS sg13_lv_nmos w=16u l=0.13u ng=4
+* each bit's units share one drain and switch, so each bit is one instance of unit fingers
+* A unit is two of the reference's 1u/1u fingers, so the replica can be two fingers wide;
+* with one 1u unit and one 4u replica finger the first step spread to 1.2 dB in 20 samples.
+* 2u fingers carried 8 % more than twice a 1u finger and moved the untrimmed gain 0.3 dB.
+XMU0 DD0 VND VSS VSS sg13_lv_nmos w=14u l=1u ng=14
+XMS0 VPD Y DD0 VSS sg13_lv_nmos w=28u l=0.13u ng=14
+XMU1 DD1 VND VSS VSS sg13_lv_nmos w=2u l=1u ng=2
+XMS1 VPD G0 DD1 VSS sg13_lv_nmos w=4u l=0.13u
+XMU2 DD2 VND VSS VSS sg13_lv_nmos w=4u l=1u ng=4
+XMS2 VPD G1 DD2 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMU3 DD3 VND VSS VSS sg13_lv_nmos w=8u l=1u ng=8
+XMS3 VPD G2 DD3 VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XMU4 DD4 VND VSS VSS sg13_lv_nmos w=16u l=1u ng=16
+XMS4 VPD G3 DD4 VSS sg13_lv_nmos w=32u l=0.13u ng=8
 
 * DAC output mirror
-* two 6u/0.5u units carry 83 uA at code 15 (tt) with 0.49 V across them
-XMPD1 VPD VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
-XMPD2 VPD VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
-XMPO1 RB0 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
-XMPO2 RB0 VPD VDD VDD sg13_lv_pmos w=6u l=0.5u
+* four 6u/0.5u fingers carry 166 uA at code 15 (tt) with 0.49 V across them
+XMPD VPD VPD VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4
+XMPO RB0 VPD VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4
 
 * VBIAS replica
-* one 4u finger of the 32u/8-finger transconductor, so 1:8 in current
+* two 4u fingers of the 32u/8-finger transconductor, so 1:4 in current
 * the main branch carries the same series switches as the boost branches
-* 8u drops 0.12 V (tt); 2u dropped 0.25 V and squeezed the DAC mirror at 1.08 V
-XMWS0 RB0 ENB VBIAS VDD sg13_lv_pmos w=8u l=0.13u ng=2
-XMR0 RD0 VBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u
-XMRS0 VBIAS ENL RD0 VSS sg13_lv_nmos w=4u l=0.13u
+* 16u drops 0.12 V (tt); a quarter of that dropped 0.25 V and squeezed the DAC mirror at 1.08 V
+XMWS0 RB0 ENB VBIAS VDD sg13_lv_pmos w=16u l=0.13u ng=4
+XMR0 RD0 VBIAS VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMRS0 VBIAS ENL RD0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * wake boost of VBIAS
-* seven times the main branch in the same fingers, so VBIAS keeps its value at eight times the current
+* three and a half times the main branch in the same fingers, so VBIAS keeps its value at 4.5
+* times the current
 XMPW RB1 VPD VDD VDD sg13_lv_pmos w=84u l=0.5u ng=14
 XMWS1 RB1 WAKEB VBIAS VDD sg13_lv_pmos w=56u l=0.13u ng=14
 XMR1 RD1 VBIAS VSS VSS sg13_lv_nmos w=28u l=0.13u ng=7
@@ -156,45 +131,46 @@ XCVB VBIAS VSS cap_cmim w=40u l=40u
 
 * bias mirror for VSF and VCM
 * kept off VP, because the VCM boost gates would slow the multiplier loop to tens of ns
-XMN0 VPC VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMN1 VPC VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMN2 VPC VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMN3 VPC VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMN4 VPC VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMN5 VPC VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMN6 VPC VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMN7 VPC VN VSS VSS sg13_lv_nmos w=1u l=1u
-XMPC0 VPC VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
-XMPC1 VPC VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
+* fed from the DAC reference, whose CTAT part halves the spread that the multiplier's own
+* mismatch puts on the replica current and VCM
+XMN VPC VND VSS VSS sg13_lv_nmos w=8u l=1u ng=8
+* 8u/0.5u fingers at about 11 uA sit near gm/ID 13, long enough for a 2 % mirror and with
+* saturation under 0.15 V, which the VCM source needs at 1.08 V
+XMPC VPC VPC VDD VDD sg13_lv_pmos w=24u l=0.5u ng=3
 XMOFFM VPC ENL VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * VSF sink reference
-* 35 uA into 3.5u at L=0.5 sets the 50u sink to 0.5 mA
-XMPS0 VSF VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
-XMPS1 VSF VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
-XMSF VSF VSF VSS VSS sg13_lv_nmos w=3.5u l=0.5u
+* 32 uA into 4.2u at L=0.5 sets the 50u sink to 0.48 mA at tt; 3.5u gave 0.56 mA, because
+* the 0.5 um mirror passes more current to VSF than the shorter one did
+XMPS VSF VPC VDD VDD sg13_lv_pmos w=24u l=0.5u ng=3
+XMSF VSF VSF VSS VSS sg13_lv_nmos w=4.2u l=0.5u
 
-* VCM follower replica
-* 35 uA into 2.6u is the follower's current density, and the resistor adds the sink's
-* saturation voltage plus about 0.1 V. With 8 kohm the sink kept only 0.1 V at slow_cold
-* and -15 dBm, so it is 14.6 kohm; the PMOS source runs out of headroom near VDD
-XMPM0 VCM0 VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
-XMPM1 VCM0 VPC VDD VDD sg13_lv_pmos w=2u l=0.2u
-* a 24th of the boost switch, so both branches lose the same drain voltage
-XMWC0 VCM0 ENB VCM VDD sg13_lv_pmos w=1.33u l=0.13u
-XMFC0 VCM VCM FC0 VSS sg13_lv_nmos w=2.6u l=0.13u
-XRC0 FC0 FS0 VSS rppd w=1u l=55u b=0
-XMCS0 FS0 ENL VSS VSS sg13_lv_nmos w=2u l=0.13u
+* VCM replica
+* VCM is a follower's gate-source voltage, a resistor drop and a sink's drain voltage, each
+* made by a copy of the part it stands for: 64 uA into 7.8u is the follower's current
+* density, and a sink at VSF twice the replica current's width sits just below saturation
+* 48u keeps the source saturated with 0.13 V across it at slow_cold, where VCM is 0.95 V
+XMPM VCM VPC VDD VDD sg13_lv_pmos w=48u l=0.5u ng=6
+XMFC0 VCM VCM FC0 VSS sg13_lv_nmos w=7.8u l=0.13u ng=3
+XRC0 FC0 FS0 VSS rppd w=2u l=37.5u b=0
+XMCS0 FS0 ENL FK0 VSS sg13_lv_nmos w=4u l=0.13u
+XMKC0 FK0 VSF VSS VSS sg13_lv_nmos w=12u l=0.5u ng=2
 
 * wake boost of VCM
-* 24 times the replica, to recharge the four 2 pF coupling capacitors while WAKE is high
+* twelve times the replica, to recharge the four 2 pF coupling capacitors while WAKE is high
 * a copy of VCM with its own replica at VC1, joined to VCM by one transmission gate, so that
 * WAKE and WAKEB, which move a few hundred ps apart, part two nodes at one voltage
-XMPCW VCM1 VPC VDD VDD sg13_lv_pmos w=96u l=0.2u ng=24
-XMWC VCM1 ENB VC1 VDD sg13_lv_pmos w=32u l=0.13u ng=8
-XMFC1 VC1 VC1 FC1 VSS sg13_lv_nmos w=62.4u l=0.13u ng=24
-XRC1 FC1 FS1 VSS rppd w=24u l=55u b=0
-XMCS1 FS1 WAKE VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12
+* Its source has a mirror of its own, because 384u on VPC slowed VSF and VCM past 40 ns. The
+* mirror keeps the main one's L and density, so both lose the same current to their drain
+* voltage; at L=0.2 the copy sat 50 mV under VCM.
+XMNW VPW VND VSS VSS sg13_lv_nmos w=24u l=1u ng=24
+XMPWD VPW VPW VDD VDD sg13_lv_pmos w=72u l=0.5u ng=9
+XMOFFW VPW ENL VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMPCW VC1 VPW VDD VDD sg13_lv_pmos w=576u l=0.5u ng=72
+XMFC1 VC1 VC1 FC1 VSS sg13_lv_nmos w=93.6u l=0.13u ng=36
+XRC1 FC1 FS1 VSS rppd w=24u l=37.5u b=0
+XMCS1 FS1 WAKE FK1 VSS sg13_lv_nmos w=48u l=0.13u ng=12
+XMKC1 FK1 VSF VSS VSS sg13_lv_nmos w=144u l=0.5u ng=24
 * VCM sits near VDD, so the PMOS carries it; the small NMOS only offsets the PMOS charge
 XMTCN VC1 WAKE VCM VSS sg13_lv_nmos w=24u l=0.13u ng=6
 XMTCP VC1 WAKEB VCM VDD sg13_lv_pmos w=96u l=0.13u ng=24

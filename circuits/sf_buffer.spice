@@ -3,9 +3,10 @@
 .subckt sf_buffer INP INN OUTP OUTN VSF VDD VSS
 
 * followers
-* gm/ID 12 at L=0.13 reads 12.9 uA/um, so 40u at 0.5 mA gives about 6 mS before body effect
-XMFP VDD INP OUTP VSS sg13_lv_nmos w=40u l=0.13u ng=10
-XMFN VDD INN OUTN VSS sg13_lv_nmos w=40u l=0.13u ng=10
+* 60u at 0.48 mA reads gm/ID 13.5 (8 uA/um), so gm is about 6.5 mS before body effect; the
+* lower density takes 20 mV off the gate-source voltage at slow_cold, which VCM needs
+XMFP VDD INP OUTP VSS sg13_lv_nmos w=60u l=0.13u ng=15
+XMFN VDD INN OUTN VSS sg13_lv_nmos w=60u l=0.13u ng=15
 
 * current sinks
 * gm/ID 10 at L=0.5 reads 10 uA/um; a saturation voltage near 0.15 V leaves room for the swing

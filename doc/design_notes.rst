@@ -104,6 +104,105 @@ Bias generator
   about 0.26 V across the sinks at slow_cold with no signal (scratch operating point)
   and 0.154 V at -15 dBm (CI run of commit 530f242).
 
+- **VCM spread under mismatch (review case V3).** Twelve fixed-seed samples of the
+  ``headroom`` bench at slow_cold put the lowest quiescent pin between 0.215 and
+  0.266 V (sigma 19.6 mV), with VCM between 0.80 and 0.88 V. Runs that kept the
+  kit's mismatch on one group of devices at a time traced the spread to the
+  multiplier (11 mV from its core, 6 mV from its PMOS mirror and cascode), the
+  0.2 um PMOS mirror that feeds VCM (6 mV) and the 2.6 um replica follower (6 mV).
+  The multiplier's share enters because VCM held the PTAT current times 14.6 kohm.
+  Three changes were tried in turn, each judged by the ``headroom`` bench at the four
+  corners and by its 12 samples at slow_cold:
+
+  1. The VCM and VSF mirror takes its current from the DAC reference (VND), whose
+     CTAT part carries none of the multiplier's mismatch. Its PMOS fingers are
+     8u/0.5u instead of 2u/0.2u. The replica follower is twice as wide at twice the
+     current, and a sink copy gated by VSF, twice the replica current's width and
+     so just below saturation, stands under the resistor. The sigma fell to 5.9 mV,
+     but at slow_cold the VCM source had 0.108 V across it against the 0.14 V it
+     needs, and the enable switch in series dropped 38 mV.
+  2. The series switches were left out (VPC at VDD already cuts both branches in
+     power-down), the followers went from 40u to 60u, which takes 19 mV off their
+     gate-source voltage at slow_cold, and the replica follower to 7.8u. The
+     resistor went to 2u/37.5u. The pin sits at 0.332 V at slow_cold with VCM at
+     0.949 V.
+  3. The 0.5 um mirror passes more current to VSF than the shorter one did, so the
+     sinks carried 0.56 mA at tt instead of 0.48 mA. XMSF went from 3.5u to 4.2u,
+     and the sink copy from 10u to 12u to keep its place below saturation. The pin
+     reads 0.436, 0.341, 0.404 and 0.469 V at tt, slow_cold, slow_hot and fast_hot,
+     and at the crossings it is at least 0.345 V. The 12 samples at slow_cold read
+     0.330 to 0.350 V (sigma 8.0 mV).
+
+  The boost copy of VCM needed three more tries. Four and eight times the replica,
+  with their PMOS at 0.5 um on VPC, loaded VPC with up to 3 pF, and VCM settled 57
+  to 81 ns after EN (startup bench, tt and slow_cold). A mirror of its own at L=0.2
+  was fast, but the short PMOS lost 9 % more current to its drain voltage than its
+  diode did, and VC1 sat 50 mV under VCM until WAKE fell. The copy now has its own
+  mirror at the main one's L and density (XMNW, XMPWD) and is twelve times the
+  replica. The startup bench then read 35.3, 43.2, 41.8 and 27.2 ns at tt,
+  slow_cold, slow_hot and fast_hot, against 28.9 to 33.9 ns before, because VND,
+  which now carries about 80 um2 of gate, started VCM 15 ns after EN at slow_cold.
+  The DAC reference went from 20 to 40 uA (ten fingers, with XMPR and XMPC3
+  doubled), which leaves every mirrored current as it was and brings VCM to
+  39.4 ns at slow_cold. With the DAC change below, the startup bench reads 31.3,
+  39.4, 39.1 and 32.3 ns at tt, slow_cold, slow_hot and fast_hot, and the wake
+  bench 77.5, 97.5, 95.0 and 63.8 ns (82.5 to 105 ns before).
+- **First step under mismatch.** The 20 samples of the dac bench at tt read a
+  largest step of 1.198 dB against 1.2 dB (sample 17, the step from code 0 to 1,
+  1.198 dB on I and 1.063 dB on Q), where the nominal step is 0.91 dB. At code 0 the
+  transconductors run near weak inversion, where a few millivolts of threshold
+  offset between the 4u replica finger and the transconductors push the first step
+  towards the 1.16 dB of a current ratio of 8 to 7. The DAC now carries twice the
+  current in units of two 1u/1u fingers, and the replica is two 4u fingers (1:4),
+  with the DAC mirror and the switches doubled, so the transconductor current is
+  as before and the replica's own spread is 1/sqrt(2) of what it was. A first try
+  with 2u-wide unit fingers carried 8 % more than twice a 1u finger and moved the
+  untrimmed gain at tt from 6.56 to 6.87 dB; with 1u fingers it reads 6.53 dB and
+  the trim still lands on code 5. The VBIAS boost branch kept its size, so it is
+  now 3.5 times the main branch.
+- **The sink at -15 dBm.** With these changes the p1db bench reads 0.368, 0.251,
+  0.334 and 0.410 V across the sinks at -15 dBm (tt, slow_cold, slow_hot,
+  fast_hot), against 0.304, 0.154, 0.249 and 0.378 V before, and P1dB at
+  slow_cold rose from -4.4 to -2.2 dBm. At slow_cold the lowest pin falls 0.090 V
+  from its quiescent value at -15 dBm. About half of that is the signal, and the
+  rest is a common-mode step that every run from the operating point carries: when
+  the LO starts, the mixer outputs fall 80 mV, the coupling capacitors pass the step
+  to the follower gates, and it decays through rhigh with a time constant near
+  120 ns. A real wake holds the gates at VCM while this happens.
+- **Units as fingers.** Units that always conduct together (the multiplier's
+  diode and K devices, the DAC reference, each DAC bit, the PMOS mirrors) are now one instance
+  of 1u/1u fingers each. The kit draws one threshold and one mobility offset an
+  instance and scales them by the whole gate area, so a bit's spread is that of its
+  separate units, while the simulator evaluates 46 fewer devices. The kit's width
+  and length offsets are drawn once an instance and not scaled, so a bit of n
+  fingers carries 1/sqrt(n) of the width spread that n separate units would; for a
+  1u/1u unit that term is under a tenth of the threshold term. The convert deck at
+  tt moved by 0.009 dB (scratch run) and ran 21 % faster.
+- **Rows after these changes.** Single runs of each bench on the committed
+  schematic, ``signoff sim signoff/seaquad.toml BENCH --corner C`` (samples as the
+  rows ask, with ``-j 2`` or ``-j 3``). The slow_cold gain and P1dB come from the
+  crossings run, at code 4, which is the code the trim search finds on ss.
+
+  =================  ==============  =========  ========  ========
+  Row                tt              slow_cold  slow_hot  fast_hot
+  =================  ==============  =========  ========  ========
+  gain, dB           4.52            3.63       3.47      4.05
+  gain_trim, dB      5.16 (code 5)   4.93 (4)             5.06 (5)
+  p1db, dBm          0.29            -2.2       -2.69     1.76
+  sink_headroom, V   0.368           0.251      0.334     0.410
+  wake, ns           77.5            97.5       95.0      63.8
+  idd_off, uA        0.20            0.13       0.28      2.55
+  hp_corner, MHz     1.67            1.05       1.39      2.79
+  dac_span, dB       7.13            7.36       7.22      6.49
+  dac_step, dB       0.92            0.96       0.96      0.85
+  bias_startup, ns   31.3            39.4       39.1      32.3
+  =================  ==============  =========  ========  ========
+
+  At tt the active current is 5.86 mA, and the mismatch rows read: wake 77.5 ns
+  (worst of 4), dac_step 1.088 dB and dac_monotonic 0.203 dB (worst of 20), and
+  headroom_mismatch 0.330 V (worst of 12 at slow_cold). The power-down figures are
+  from the shorter run (see below).
+
 RF core and trim
 ----------------
 
@@ -134,10 +233,169 @@ RF core and trim
   and a 32u switch gains 0.4 dB, the same at 3.96 and 4.488 GHz and at 27 C, so the
   trim would take either back. The switch stays 16u.
 
+Channel matching
+----------------
+
+The dac bench also prints how well the I and Q channels match, from the same
+waveforms, and its 20 fixed-seed samples at tt judge three project rows. The gain and
+phase come from ``seaquad.measure.iq_balance`` on the tone phasors of each code, and
+the offset is the differential voltage at the BB pins at the operating point, which is
+the settled offset because the coupling capacitors block the mixer's own. Each figure
+is the largest magnitude over the 16 codes.
+
+==================  ======  ====================================  ====================
+Row                 Limit   Basis                                 20 samples at tt
+==================  ======  ====================================  ====================
+iq_gain_mismatch    0.5 dB  with 5 degrees, image 25 dB down      0.03 to 0.64 dB
+iq_phase_mismatch   5 deg   with 0.5 dB, image 25 dB down         0.23 to 2.24 deg
+bb_offset_mismatch  10 mV   half the wake-up offset window        0.22 to 5.77 mV
+==================  ======  ====================================  ====================
+
+Together, 0.5 dB and 5 degrees leave the self-image of a direct-conversion receiver
+25 dB under the wanted signal, well below the signal-to-noise ratio at which it
+demodulates. The follower pairs alone give an offset of 2.1 mV (one sigma, from the
+kit's matching coefficients), so 10 mV is about 4.7 sigma. Two of the 20 samples miss
+the gain row (0.61 and 0.64 dB), and the row is listed in ``signoff/pending``. The
+imbalance is nearly the same at every code (0.27 dB sigma at mid codes), so it comes
+from the mixer cores, loads and LO buffers rather than from the bias, and it is left
+to the RF core work. The phase is printed now because an I/Q phase trim is planned.
+
+Crossings
+---------
+
+The four corners pair the slow process with low supply and the fast process with high
+supply and heat. The crossings that the ranges also allow were run once, outside CI,
+with ``make crossings JOBS=3`` (``signoff run -j 3 crossings/crossings.toml``), on the
+schematic. Each bench that trims runs at the code that the trim bench finds on that
+process at 27 C and 1.2 V (the corner's ``trimmed`` parameter: 4 on ss, 5 on ff). The
+run ended in SIGNOFF PASS, with every row at the limits of ``signoff/seaquad.toml``
+(the lowest quiescent pin at the limit of headroom_mismatch), and took 1376 s of CPU
+and 468 s of wall time.
+
+=============  ============================  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Corner         Devices, supply, temperature  Gain   LO     Bias   Rearm  HP     P1dB   Sink   Pin    Off
+=============  ============================  =====  =====  =====  =====  =====  =====  =====  =====  =====
+slow_cold      ss, 1.08 V, -40 C, wcs        3.63   5.1    39.4   1.000  1.05   -2.2   0.251  0.341  0.13
+fast_hot_low   ff, 1.08 V, 85 C, bcs         2.82   2.5    31.6   1.000  2.79   -0.3   0.363  0.415  2.21
+fast_cold      ff, 1.32 V, -40 C, bcs        4.85   2.0    24.4   1.000  2.11   1.4    0.362  0.429  0.15
+slow_cold_bcs  ss, 1.08 V, -40 C, bcs        3.64   3.9    30.7   1.000  2.11   -4.3   0.269  0.345  0.12
+slow_hot_bcs   ss, 1.08 V, 85 C, bcs         3.46   3.9    30.9   1.000  2.79   -5.6   0.337  0.399  0.27
+fast_hot_wcs   ff, 1.08 V, 85 C, wcs         2.98   3.2    38.7   1.000  1.39   0.5    0.345  0.401  2.23
+=============  ============================  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The columns are the worst conversion gain over I, Q and the three bands (dB, gain
+bench), the LO buffer start-up (ns, lostart), the bias start-up (ns, startup), the
+WAKE re-arm ratio, the high-pass corner (MHz, baseband), P1dB (dBm) and the sink's
+drain-source voltage at -15 dBm (V, p1db), the lowest quiescent pin (V, headroom)
+and the power-down current (uA, powerdown). fast_hot_low is the case of review item
+V4. Its gain of 2.82 dB at 4.488 GHz is 0.8 dB over the limit on the schematic, and
+it is the crossing to watch once the extracted core replaces the schematic. The
+lowest P1dB (-5.6 dBm) is at ss devices with bcs passives and 85 C, still 9 dB over
+its limit.
+
 Simulation cost
 ---------------
+
+A whole-circuit run costs about 0.34 s of CPU a nanosecond at tt, and almost all of it
+is the evaluation of the MOS models at every time point, whether a device moves or not.
+Most of the MOS devices (91 of 151) sit in the bias generator. The cost therefore follows the
+device count and the simulated time, and the changes below cut both. Each pair of
+figures was taken on one netlist with ``signoff sim signoff/seaquad.toml BENCH --corner
+tt --samples 0``, the old bench against the new one (the pairs for convert, gain, trim,
+wake, noise, powerdown, s11 and dac on the netlist before XMSF went to 4.2u, the p1db
+pair on the one after it, both before the DAC went to twice its current).
 
 - **reltol.** With ``reltol=1e-4`` and a 4 ps largest step, the convert bench took
   twice the CPU time of the default ``reltol=1e-3`` with a 10 ps step and ``gear``,
   and the gains differed by 0.13 dB (7.08 and 6.76 dB against 6.95 and 6.61 dB, tt).
   The benches use the default reltol with gear.
+- **Largest step and method.** In scratch runs of the convert deck to 60 ns at tt,
+  a largest step of 8, 10 and 12 ps gave 6.56, 6.50 and 6.45 dB on I, and 15 to 30 ps
+  ran slower because ngspice rejected a quarter of its steps. Gear damps the 4 GHz
+  resonance of the input match a little more at each longer step. Trapezoidal
+  integration at 10 ps gave 6.620 and 6.628 dB, as did gear at 4 ps with
+  ``reltol=1e-4`` (6.621 and 6.629 dB), and ran 16 % faster. It was not taken,
+  because it moves every gain figure by 0.11 dB. Note that the gear figures are
+  therefore about 0.1 dB low. ``trtol=20`` stopped the rejections and saved 5 to 15 %
+  for 0.01 to 0.02 dB; it was not taken either.
+- **LO phases.** The LO sources started with phase offsets, so LO90 and LO270 began
+  at -0.63 and +0.63 V. The operating point charged the Q buffers' coupling
+  capacitors to those values, and the Q output carried a differential drift of 5 mV
+  that took 100 ns to decay. Windows that began before 20 ns read Q up to 0.38 dB
+  high. Each phase now starts at its own zero crossing, a quarter period after the
+  one before, and the drift is under 0.3 mV.
+- **Runs from the operating point.** The trim probes, the gain bench's bands, the
+  wake bench's settled run, convert and noise now last 30 ns and measure over
+  10 to 30 ns, where they lasted 60 ns and measured from 20 ns. A single baseband
+  period was tried as the window: the 3.96 GHz LO feedthrough (6.6 mV, 39.6 LO
+  periods a window) leaks into the ramp fit and moves the gain by 0.04 dB from one
+  window to the next, against 0.01 dB over two periods. Figures, before and after:
+
+  ==========  ==============================  ==============================
+  Bench       Before                          After
+  ==========  ==============================  ==============================
+  convert     6.560 and 6.566 dB (I, Q)       6.576 and 6.553 dB
+  gain        4.527 dB, 6.148 mA              4.543 dB, 6.149 mA
+  trim        5.172 dB, untrimmed 6.563 dB    5.191 dB, untrimmed 6.564 dB
+  wake        82.5 ns                         82.5 ns
+  noise       42.93 dB                        42.92 dB
+  ==========  ==============================  ==============================
+
+- **Staircase.** The P1dB staircase lost its -12.5 dBm step, and its first step is
+  30 ns instead of 40 ns. Steps of 25 ns were tried first: the gains in compression
+  fell by 0.1 dB and P1dB by 0.13 dB, because the bias has not settled 5 ns after a
+  step, so the steps stay at 30 ns. P1dB reads 0.280 dBm against 0.292 dBm, the sink
+  0.3676 V against 0.3674 V, and every step's gain agrees within 0.02 dB.
+- **Wake run.** The wake run ends at 200 ns instead of 260 ns. On the tt waveform the
+  wake time is 82.5 ns whether the settled offset is taken at 160, 200 or 260 ns, and
+  at slow_cold the bench reads 105 ns as before.
+- **DAC codes.** Each code runs 30 ns from its own operating point and is measured
+  from 10 to 30 ns, where it ran 40 ns and was measured from 20 ns. Once the LO
+  starts, VBIAS settles with a time constant near 10 ns at code 0 (its ripple is
+  rectified in the replica), so the shorter wait reads code 0 about 0.03 dB high.
+  The span reads 7.090 dB against 7.130 dB, the largest step 0.906 dB against
+  0.916 dB and the smallest 0.200 dB against 0.218 dB. With the replica at 1:4 (see
+  the bias generator) VBIAS settles faster, and on the committed netlists the pair
+  reads 7.130 against 7.150 dB, 0.921 against 0.922 dB and 0.248 against 0.227 dB,
+  the old figures from the old LO sources. Codes stepped within one run
+  were tried in a scratch run: after a step from 7 to 8 the gain took 25 ns to settle
+  within 0.01 dB, which is no cheaper than a fresh operating point.
+- **s11.** Each band runs 30 ns and the Hann window spans 10 to 30 ns, whose first
+  null at 100 MHz falls on the LO leakage next to the +100 MHz tone. The worst band
+  reads -11.062 dB against -11.065 dB from 20 to 60 ns, on the same waveforms.
+- **Power-down.** The run ends at 120 ns and averages from 100 ns. The supply current
+  still falls slowly after 40 ns, so the figure reads higher: 0.186 against 0.109 uA
+  at tt, and 2.49 against 2.25 uA at fast_hot.
+
+The CPU time of each bench at tt comes from ``JOBS=1 tools/bench_cpu.sh OUT BENCH...``
+(user plus system time of signoff and its ngspice runs), before on commit d2ed3ea.
+After, the dac bench ran on the committed netlists and the others on the netlists
+before the DAC went to twice its current, which have the same device count. The runs are the corners and samples that the rows
+ask for. The total is at tt rates; the CI run of 1b0fc80 took 227 core-minutes where
+the same sum gives 208, so the corners cost about 9 % more.
+
+==========  =========  =========  ====  ==================
+Bench       Before, s  After, s   Runs  After, core-minutes
+==========  =========  =========  ====  ==================
+convert     28         13         1     0.2
+gain        211        76         4     5.1
+trim        126        47         3     2.4
+p1db        284        179        4     11.9
+wake        231        119        8     15.9
+s11         87         39         4     2.6
+powerdown   54         30         4     2.0
+noise       27         12         4     0.8
+dac         307        174        24    69.6
+startup     24         21         4     1.4
+lostart     27         22         4     1.5
+baseband    1          1          4     0.1
+headroom               2          12    0.4
+Total       208 min               114 min
+==========  =========  =========  ====  ==================
+
+With the corners that makes about 124 core-minutes, against a target of 75, and
+about 16 minutes of wall time on 8 cores if the runs spread evenly. The DAC bench is
+61 % of it: its 24 runs of 16 codes are bound by the VBIAS settling above, and at
+30 ns a code it cannot fall much further without moving its figures by more than a
+few hundredths of a dB. The dac figure is the mean of the 21 runs of its tt mismatch
+run (3657 s), the others are single runs.

@@ -3,9 +3,11 @@ Design review
 
 The faults below were found by reading the specification and the plan: R1 to R6
 before design, S1 and S2 in a second reading after the first cut. Nothing was
-simulated in either reading. Each case held for the plan as written. The plan and
-the design were fixed as shown, no limit was eased, and the last column names the
-run that now covers the case. R6's figures are in the README.
+simulated in either reading. Each case held for the plan as written. V3 and V5 come
+from a review of the first cut that read its netlists, benches and waveforms and
+made short runs of its own decks. The plan and the design were fixed as shown, no
+limit was eased, and the last column names the run that now covers the case. R6's
+figures are in the README, and V5's in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -88,3 +90,28 @@ run that now covers the case. R6's figures are in the README.
        low for 20 ns and then high. The WAKE width after that edge must match
        the first one, and the bias must meet the same 50 ns limit.
      - startup (rows bias_startup and wake_rearm).
+   * - V3
+     - At slow_cold, 12 fixed-seed samples moved VCM from 0.80 to 0.88 V and the
+       lowest quiescent BB pin from 0.215 to 0.266 V, because VCM was the
+       multiplier's PTAT current times 14.6 kohm. The sink kept 0.154 V at
+       -15 dBm against 0.15 V, so about 4 parts in 10 would miss.
+     - medium
+     - VCM is a follower replica at the follower's current density over a
+       resistor and a sink copy gated by VSF. Its current comes from the DAC
+       reference (PTAT plus CTAT) through 0.5 um mirrors, and the followers are
+       60 um wide. The pin sits at 0.34 V at slow_cold, with a spread of
+       8 mV (one sigma).
+     - headroom_mismatch (12 samples at slow_cold), sink_headroom at every
+       corner, and the headroom and p1db benches at the crossings.
+   * - V5
+     - The clean-clone CI run of 1b0fc80 took 1842 s on 8 cores and about
+       227 core-minutes, 128 of them in the DAC bench. On a 2-core machine
+       that is near the 120-minute limit before any extracted netlist.
+     - high
+     - Units that always conduct together are one instance of fingers, the LO
+       phases start at their own zero crossings, and runs from the operating
+       point last 30 ns with a window of two baseband periods from 10 ns. The
+       DAC codes, s11, power-down, staircase and wake runs are shorter. No row
+       or sample count changed.
+     - The CPU time of each bench from tools/bench_cpu.sh and the estimated
+       total in the design notes, and the wall time of CI.

@@ -1,4 +1,5 @@
 """Command benches that need a trim search or several whole-circuit runs"""
+import os
 import re
 import sys
 
@@ -20,15 +21,15 @@ OUTPUTS = ("v(bbip)-v(bbin)", "v(bbqp)-v(bbqn)")
 GRID_HZ = 2 * max(BANDS_HZ)
 
 # P1dB staircase
-STAIR_DBM = (-30, -25, -20, -17.5, -15, -12.5, -10, -7.5, -5, -2.5, 0, 2.5, 5)
-STAIR_FIRST_S = 40e-9
+STAIR_DBM = (-30, -25, -20, -17.5, -15, -10, -7.5, -5, -2.5, 0, 2.5, 5)
+STAIR_FIRST_S = 30e-9
 STAIR_STEP_S = 30e-9
 STAIR_WINDOW_S = 20e-9
 HEADROOM_DBM = -15
 
 # wake-up
 WAKE_EN_S = 5e-9
-WAKE_RUN_S = 260e-9
+WAKE_RUN_S = 200e-9
 WAKE_LO_HZ = 3.432e9
 
 
@@ -107,9 +108,25 @@ def trim_search(corner, name):
     return code, results
 
 
+def trimmed_code(corner):
+    """The trimmed code, from the configuration's trimmed parameter where a corner sets one."""
+    value = os.environ.get("SIGNOFF_TRIMMED")
+    if value is None:
+        code, _ = trim_search(corner, "trim")
+        return code
+    try:
+        code = int(value)
+    except ValueError:
+        raise MeasureError(f"the trimmed code {value!r} is not a whole number") from None
+    if not 0 <= code < 16:
+        raise MeasureError(f"the trimmed code {code} lies outside 0 to 15")
+    print(f"trim: code {code} from the corner's trimmed parameter, no search", flush=True)
+    return code
+
+
 def gain():
     corner = Corner()
-    code, _ = trim_search(corner, "trim")
+    code = trimmed_code(corner)
     gains = []
     idd = None
     for lo_hz in BANDS_HZ:
@@ -148,7 +165,7 @@ def staircase_source(lo_hz):
 
 def p1db():
     corner = Corner()
-    code, _ = trim_search(corner, "trim")
+    code = trimmed_code(corner)
     stop = STAIR_FIRST_S + STAIR_STEP_S * (len(STAIR_DBM) - 1)
     saves = OUTPUTS + ("v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)")
     folder = simulate(corner, "staircase", {"code": code, "flo": TRIM_LO_HZ},
@@ -177,7 +194,7 @@ def p1db():
 
 def wake():
     corner = Corner()
-    code, _ = trim_search(corner, "trim")
+    code = trimmed_code(corner)
     settled, _ = converted(corner, "settled", code, WAKE_LO_HZ)
     targets = [measure.available_voc(RF_DBM) / 2 * 10 ** (gain / 20) for gain in settled]
     sources = rf_tone(RF_DBM, WAKE_LO_HZ + TONE_HZ) + "\n" + \

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from seaquad import measure
 from seaquad.measure import MeasureError
-from seaquad.benches import path_gains
+from seaquad.benches import detrended_tone, path_gains
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -80,7 +80,8 @@ START_REARM_S = 620e-9
 START_RAMP_S = 10e-6
 START_REFERENCE_S = (580e-9, 595e-9)
 START_TOLERANCE = 0.02
-START_FLOOR_A = 1e-6
+# the probed diode XMB1 holds three 1u/1u fingers, so 1 uA a finger
+START_FLOOR_A = 3e-6
 START_GUARD_S = 1e-9
 START_CASES = (("edge", "start_edge.txt", START_FIRST_S, "wake"),
                ("rearm", "start_edge.txt", START_REARM_S, "wake"),
@@ -193,22 +194,62 @@ def lostart(arguments):
 
 # trim DAC, as driven by benches/dac.sp
 DAC_CODES = 16
-DAC_WINDOW_S = (20e-9, 40e-9)
+DAC_WINDOW_S = (10e-9, 30e-9)
 
 
 def dac(arguments):
-    """Span, largest and smallest step of the conversion gain over the 16 codes, worst of I and Q."""
+    """Span and steps of the conversion gain over the 16 codes, and the I/Q matching figures."""
     folder = run_folder()
-    gains = []
+    gains, phasors, offsets = [], [], []
     for code in range(DAC_CODES):
         data = measure.read_wrdata(folder / f"dac_code{code}", 2)
-        pair = path_gains(data[0], data[1:], arguments.prf, *DAC_WINDOW_S, arguments.tone)
-        print(f"dac: code {code:2d}, I {pair[0]:.3f} dB, Q {pair[1]:.3f} dB", flush=True)
-        gains.append(pair)
+        t = data[0]
+        pair = [detrended_tone(t, v, arguments.tone, *DAC_WINDOW_S) for v in data[1:]]
+        gains.append([measure.conversion_gain_db(abs(phasor), arguments.prf) for phasor in pair])
+        phasors.append(pair)
+        offsets.append([operating_point(t, v) for v in data[1:]])
+        print(f"dac: code {code:2d}, I {gains[-1][0]:.3f} dB, Q {gains[-1][1]:.3f} dB, "
+              f"offset I {offsets[-1][0] * 1e3:.2f} mV, Q {offsets[-1][1] * 1e3:.2f} mV", flush=True)
     spans, largest, smallest = dac_figures(gains)
     measure.print_figure("span_db", measure.worst(spans, "min"))
     measure.print_figure("step_db", measure.worst(largest, "max"))
     measure.print_figure("step_min_db", measure.worst(smallest, "min"))
+
+    # matching of the two channels, as magnitudes
+    imbalance, phase_error, offset = quadrature_figures(phasors, offsets)
+    measure.print_figure("iq_gain_db", imbalance)
+    measure.print_figure("iq_phase_deg", phase_error)
+    measure.print_figure("bb_offset_mv", offset * 1e3)
+
+
+def operating_point(t, v):
+    """The first sample of a transient, which ngspice takes from the operating point at t = 0."""
+    if float(t[0]) != 0.0:
+        raise MeasureError(f"dac: the data start at {float(t[0]):.6g} s, not at the operating point")
+    return measure._finite(v[0], "offset")
+
+
+def quadrature_figures(phasors, offsets):
+    """Largest |Q/I gain in dB|, largest |phase of Q on I less 90 degrees| and largest |offset|.
+
+    phasors holds one (I, Q) pair of tone phasors a code, offsets one (I, Q) pair of
+    differential DC voltages a code.
+    """
+    if not phasors or len(phasors) != len(offsets):
+        raise MeasureError(f"quadrature: {len(phasors)} phasor pairs against {len(offsets)} offset pairs")
+    imbalance, phase_error, offset = [], [], []
+    for pair, levels in zip(phasors, offsets):
+        if len(pair) != 2 or len(levels) != 2:
+            raise MeasureError("quadrature: every code needs an I and a Q value")
+        gain_db, phase_deg = measure.iq_balance(*pair)
+        imbalance.append(abs(gain_db))
+
+        # fold the error into [0, 180], so a Q channel at -90 degrees reads 180
+        error = (phase_deg - 90.0 + 180.0) % 360.0 - 180.0
+        phase_error.append(abs(error))
+        offset.extend(abs(measure._finite(level, "offset")) for level in levels)
+    return (measure.worst(imbalance, "max"), measure.worst(phase_error, "max"),
+            measure.worst(offset, "max"))
 
 
 def dac_figures(gains):

@@ -19,8 +19,9 @@ UNTRIMMED_CODE = 8
 BANDS_HZ = (3.432e9, 3.96e9, 4.488e9)
 
 # settled window of a run from the operating point
-SETTLE_S = 20e-9
-RUN_S = 60e-9
+# two baseband periods after 10 ns, once the LO buffers and the mixer outputs have settled
+SETTLE_S = 10e-9
+RUN_S = 30e-9
 
 
 class Corner:

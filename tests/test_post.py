@@ -1,5 +1,6 @@
 """Tests of the start-up and LO start-up posts on synthetic waveforms with known answers"""
 
+import argparse
 import math
 
 import numpy as np
@@ -150,3 +151,81 @@ def test_dac_figures_refuse_missing_codes():
         post.dac_figures([(0.0, 0.0)] * 15)
     with pytest.raises(MeasureError):
         post.dac_figures([(0.0,)] * 16)
+
+
+def quadrature_pair(gain_db, phase_deg, amplitude=0.02):
+    """I and Q phasors with Q at gain_db over I and phase_deg ahead of it."""
+    i_phasor = amplitude * np.exp(0.4j)
+    return i_phasor, i_phasor * 10 ** (gain_db / 20) * np.exp(1j * math.radians(phase_deg))
+
+
+def test_quadrature_known_answer():
+    phasors = [quadrature_pair(0.5, 87.0), quadrature_pair(-0.2, 91.0)]
+    offsets = [(0.004, -0.006), (0.001, 0.002)]
+    imbalance, phase_error, offset = post.quadrature_figures(phasors, offsets)
+    assert imbalance == pytest.approx(0.5, abs=1e-6)
+    assert phase_error == pytest.approx(3.0, abs=1e-6)
+    assert offset == pytest.approx(0.006, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_quadrature_takes_the_largest_magnitude_in_both_orders(order):
+    phasors = [quadrature_pair(0.1, 89.0), quadrature_pair(-0.6, 92.5)][::order]
+    offsets = [(0.001, -0.009), (0.003, 0.002)][::order]
+    imbalance, phase_error, offset = post.quadrature_figures(phasors, offsets)
+    assert imbalance == pytest.approx(0.6, abs=1e-6)
+    assert phase_error == pytest.approx(2.5, abs=1e-6)
+    assert offset == pytest.approx(0.009, abs=1e-9)
+
+
+def test_quadrature_of_a_swapped_q_channel_reads_180_degrees():
+    # Q at -90 degrees from I, as with LO90 and LO270 swapped
+    _, phase_error, _ = post.quadrature_figures([quadrature_pair(0.0, -90.0)], [(0.0, 0.0)])
+    assert phase_error == pytest.approx(180.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("phasors, offsets", [
+    ([], []),
+    ([quadrature_pair(0.0, 90.0)], []),
+    ([(0.02, float("nan"))], [(0.0, 0.0)]),
+    ([(0.0, 0.02j)], [(0.0, 0.0)]),
+    ([(0.02,)], [(0.0, 0.0)]),
+    ([quadrature_pair(0.0, 90.0)], [(0.0, "garbled")]),
+])
+def test_quadrature_refuses_garbled_input(phasors, offsets):
+    with pytest.raises(MeasureError):
+        post.quadrature_figures(phasors, offsets)
+
+
+def dac_runs(folder, q_gain_db=0.3, q_phase_deg=88.0, offset=0.005):
+    """16 codes of a tone rising 0.5 dB a code, Q offset in gain and phase, a DC offset on Q."""
+    t = np.linspace(0, 30e-9, 6001)
+
+    # the tone starts from the operating point at t = 0 and is full within a few ns
+    envelope = 1 - np.exp(-t / 0.5e-9)
+    for code in range(16):
+        amplitude = 0.01 * 10 ** ((2.0 + 0.5 * code) / 20) * envelope
+        phase = 2 * math.pi * 100e6 * t + 0.3
+        i_wave = amplitude * np.cos(phase) + 1e-3 * t / 30e-9
+        q_wave = amplitude * 10 ** (q_gain_db / 20) * np.cos(phase + math.radians(q_phase_deg)) + offset
+        write(folder / f"dac_code{code}", t, [i_wave, q_wave])
+
+
+def test_dac_post_known_answer(folder, capsys):
+    dac_runs(folder)
+    post.dac(argparse.Namespace(prf=-30.0, tone=100e6))
+    found = figures(capsys.readouterr().out)
+    assert found["span_db"] == pytest.approx(7.5, abs=0.01)
+    assert found["step_db"] == pytest.approx(0.5, abs=0.01)
+    assert found["step_min_db"] == pytest.approx(0.5, abs=0.01)
+    assert found["iq_gain_db"] == pytest.approx(0.3, abs=0.01)
+    assert found["iq_phase_deg"] == pytest.approx(2.0, abs=0.05)
+    assert found["bb_offset_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_dac_post_refuses_a_run_that_misses_the_operating_point(folder):
+    dac_runs(folder)
+    t = np.linspace(1e-9, 30e-9, 5801)
+    write(folder / "dac_code7", t, [np.cos(2 * math.pi * 100e6 * t)] * 2)
+    with pytest.raises(MeasureError):
+        post.dac(argparse.Namespace(prf=-30.0, tone=100e6))

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from seaquad import trim
+from seaquad import benches, trim
 from seaquad.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -74,3 +74,15 @@ def test_command_finds_the_code():
 def test_command_fails_on_a_bad_table(table):
     done = run_command("--table", str(CASES / table), "--target", "10.0")
     assert done.returncode != 0 and "trim failed" in done.stderr
+
+
+def test_trimmed_code_from_the_corner_parameter(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TRIMMED", "5")
+    assert benches.trimmed_code(None) == 5
+
+
+@pytest.mark.parametrize("value", ["five", "4.5", "16", "-1", ""])
+def test_trimmed_code_refuses_a_garbled_parameter(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_TRIMMED", value)
+    with pytest.raises(MeasureError):
+        benches.trimmed_code(None)

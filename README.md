@@ -43,6 +43,11 @@ You need two commands on a fresh machine:
 corner with `make BENCH CORNER=slow_cold` (for example `make dac CORNER=fast_hot`), and
 `make gmid` writes the gm/ID tables to `build/gmid/`.
 
+`make crossings` runs each block's shortest bench at the crossings of the ranges that
+the four corners leave out (for example ff at 1.08 V and 85 C, or ss devices with bcs
+passives). It uses `crossings/crossings.toml`, which CI does not run, and `JOBS=3` caps
+the simulations that run at once. Its last table of figures is in the design notes.
+
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and was printed by
@@ -88,6 +93,9 @@ noise figure; the row is a stretch row and stays open in `signoff/pending`.
 A whole-circuit transient of 100 ns (the convert deck run to 100 ns at tt) costs 48 s of
 CPU. The CI run of commit 530f242 took 1681 s of wall time on 8 cores, of which the spec
 check took 1645 s; the 16-code DAC bench with its 20 mismatch samples is the largest part.
+The benches were made cheaper after that run (design review case V5), and the VCM
+generator was redesigned (case V3). The design notes give each bench's CPU time and the
+estimated total since then, from runs of single benches; CI has not run them yet.
 
 ## Files
 
@@ -97,6 +105,7 @@ check took 1645 s; the 16-code DAC bench with its 20 mismatch samples is the lar
 | `benches/` | plain ngspice decks and the evaluation board (`board.inc`) |
 | `seaquad/` | waveform measurements, the posts of the decks, the command benches and the production trim script (`trim.py`) |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings, run by `make crossings` and not by CI |
 | `tests/` | tests of the measurement and trim code, their inputs in `tests/cases/`, and the planted fault in `tests/faults/` |
 | `tools/` | the gm/ID sweep (`gmid.py`) and the per-bench CPU timer (`bench_cpu.sh`) |
 | `doc/` | the design review of the plan and the design notes |
