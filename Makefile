@@ -5,13 +5,13 @@ CORNER ?= tt
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := convert gain trim p1db s11 wake powerdown baseband dac startup lostart noise
+BENCHES := convert gain trim p1db s11 wake powerdown baseband dac startup lostart noise headroom
 
 GDS := build/gds/rf_core.gds
 EXTRACTED := build/extracted/rf_core_fingers.spice
 LAYOUT_PNG := doc/rf_core_layout.png
 
-.PHONY: all deps gmid test layout gds layout-png signoff check convert pending clean core $(BENCHES)
+.PHONY: all deps gmid test layout gds layout-png signoff check convert pending crossings clean core $(BENCHES)
 
 all: check
 
@@ -58,6 +58,11 @@ pending:
 check: gmid test layout
 	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+# (JOBS=3 caps the simulations that run at once)
+crossings: deps layout
+	signoff run $(if $(JOBS),-j $(JOBS)) crossings/crossings.toml
 
 # one bench at one corner, for example make gain CORNER=slow_cold
 $(BENCHES): deps layout

@@ -3,11 +3,12 @@ Design review
 
 The faults below were found by reading the specification and the plan: R1 to R6
 before design, S1 and S2 in a second reading after the first cut. Nothing was
-simulated in either reading. V1, V2 and V6 come from a review of the first cut
-(commit 1b0fc80, schematic) that also ran the project's decks with the code, LO or
-corner changed. Each case held for the plan or the design as written. Both were fixed
-as shown, no limit was eased, and the last column names the run that now covers the
-case. R6's figures are in the README.
+simulated in either reading. V1 to V6 come from a review of the first cut
+(commit 1b0fc80, schematic) that read its netlists, benches and waveforms and also
+ran the project's decks with the code, LO or corner changed. Each case held for the
+plan or the design as written. Both were fixed as shown, no limit was eased, and the
+last column names the run that now covers the case. R6's and V5's figures are in the
+README and the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +115,31 @@ case. R6's figures are in the README.
        quad_phase holds the phase to 85 to 95 degrees at every corner.
      - convert at every corner (row quad_phase), and the planted fault
        swapped_lo, which must fail it.
+   * - V3
+     - At slow_cold, 12 fixed-seed samples moved VCM from 0.80 to 0.88 V and the
+       lowest quiescent BB pin from 0.215 to 0.266 V, because VCM was the
+       multiplier's PTAT current times 14.6 kohm. The sink kept 0.154 V at
+       -15 dBm against 0.15 V, so about 4 parts in 10 would miss.
+     - medium
+     - VCM is a follower replica at the follower's current density over a
+       resistor and a sink copy gated by VSF. Its current comes from the DAC
+       reference (PTAT plus CTAT) through 0.5 um mirrors, and the followers are
+       60 um wide. The pin sits at 0.34 V at slow_cold, with a spread of
+       8 mV (one sigma).
+     - headroom_mismatch (12 samples at slow_cold), sink_headroom at every
+       corner, and the headroom and p1db benches at the crossings.
+   * - V5
+     - The clean-clone CI run of 1b0fc80 took 1842 s on 8 cores and about
+       227 core-minutes, 128 of them in the DAC bench. On a 2-core machine
+       that is near the 120-minute limit before any extracted netlist.
+     - high
+     - Units that always conduct together are one instance of fingers, the LO
+       phases start at their own zero crossings, and runs from the operating
+       point last 30 ns with a window of two baseband periods from 10 ns. The
+       DAC codes, s11, power-down, staircase and wake runs are shorter. No row
+       or sample count changed.
+     - The CPU time of each bench from tools/bench_cpu.sh and the estimated
+       total in the design notes, and the wall time of CI.
    * - V6
      - 10 fF of wire on each of DP and DN (about 65 um) took the tt conversion at
        4.488 GHz and code 8 from 5.91 to 5.50 dB, because the switch refills the
