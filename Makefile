@@ -38,7 +38,8 @@ $(GDS): $(VENV)/.done layout/rf_core.py layout/lo_buffer.py
 layout: $(EXTRACTED)
 $(EXTRACTED): $(GDS) circuits/rf_core.spice circuits/mixer_core.spice circuits/lo_buffer.spice layout/extract.toml
 	signoff extract layout/extract.toml rf_core
-	$(VENV)/bin/python -m seaquad.extracted build/extracted/rf_core.spice $@
+	$(VENV)/bin/python -m seaquad.extracted build/extracted/rf_core.spice $@ \
+	  --schematic circuits/rf_core.spice --top rf_core
 
 # picture of the drawn core for the docs
 layout-png: $(GDS)

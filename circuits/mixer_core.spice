@@ -8,14 +8,21 @@ XRg VBIAS RFG VSS rppd w=2u l=2.1u b=0
 
 * transconductors
 * gm/ID 12 at L=0.13 reads 12.9 uA/um (tt), so 32 um carries 0.4 mA for gm 4.8 mS
-XMTP DP RFG VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
-XMTN DN RFG VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
+* two units a branch, A B B A, each with its own switch unit on a drain node of its own
+* (DP1, DP2), which keeps that node a short strap; the kit also draws a length offset once
+* an instance, unscaled by area, so each unit is an instance of its own
+XMTP1 DP1 RFG VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XMTP2 DP2 RFG VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XMTN1 DN1 RFG VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XMTN2 DN2 RFG VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
 
 * switches
 * 17 uA/um at 0.4 mA (gm/ID 11.5): the lower 1/gm refills DP sooner after each LO edge, which
 * flattens the gain over the bands; fingers of 4 um match the transconductor's for the layout
-XMSP OUTP LOP DP VSS sg13_lv_nmos w=24u l=0.13u ng=6
-XMSN OUTN LON DN VSS sg13_lv_nmos w=24u l=0.13u ng=6
+XMSP1 OUTP LOP DP1 VSS sg13_lv_nmos w=12u l=0.13u ng=3
+XMSP2 OUTP LOP DP2 VSS sg13_lv_nmos w=12u l=0.13u ng=3
+XMSN1 OUTN LON DN1 VSS sg13_lv_nmos w=12u l=0.13u ng=3
+XMSN2 OUTN LON DN2 VSS sg13_lv_nmos w=12u l=0.13u ng=3
 
 * loads
 * 260 ohm/sq x 1.9 sq plus heads gives about 525 ohm, low enough that every process corner

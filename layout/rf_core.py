@@ -43,7 +43,7 @@ FINGER_PITCH = 0.51
 UNIT_GAP = 0.8             # active to active between transconductor units
 TAP_W = 0.78               # ptap1 ring strip
 TAP_GAP = 0.7              # ring to the nearest device active
-STRAP_GAP = 1.8            # transconductor active top to switch active bottom
+STRAP_GAP = 1.0            # transconductor active top to switch active bottom
 BUS_W = 0.3                # DP, DN, LO and output buses
 OUT_BUS_W = 0.5
 RFG_BUS_W = 0.6
@@ -125,8 +125,7 @@ def draw_mixer_core(layout):
     gate_bar = (-0.48, -0.18)
     vss_bus = (-1.7, -0.92)
     rfg_bus = (vss_bus[0] - 0.6 - RFG_BUS_W, vss_bus[0] - 0.6)
-    dp_track = (trans_y + FINGER_W + 0.45, trans_y + FINGER_W + 0.45 + BUS_W)
-    dn_track = (dp_track[1] + TRACK_SPACE, dp_track[1] + TRACK_SPACE + BUS_W)
+    bridge_y = trans_y + FINGER_W + STRAP_GAP / 2
     switch_top = switch_y + FINGER_W
     switch_bar = (switch_top + 0.18, switch_top + 0.48)
     lop_track = (switch_bar[0], switch_bar[0] + BUS_W)
@@ -150,7 +149,7 @@ def draw_mixer_core(layout):
     core.box(METAL2, left - 0.3, rfg_bus[0], right + 0.3, rfg_bus[1])
     span = [x for branch, x in columns if branch != "dummy"]
     bus_left, bus_right = span[0] + 0.4, span[-1] + trans_width - 0.4
-    for track in (dp_track, dn_track, lop_track, lon_track):
+    for track in (lop_track, lon_track):
         core.box(METAL2, bus_left, track[0], bus_right, track[1])
     for track in (outp_track, outn_track):
         core.box(METAL3, bus_left, track[0], bus_right, track[1])
@@ -182,10 +181,14 @@ def draw_mixer_core(layout):
             core.box(METAL1, cx - 0.15, gate_bar[0] - 0.12, cx + 0.15, gate_bar[1] - 0.02)
             core.via(METAL1, METAL2, cx, gate_bar[0] + 0.05)
             core.box(METAL2, cx - 0.15, rfg_bus[0], cx + 0.15, gate_bar[0] + 0.15)
-            # drain strap up to the switch source, tapped by its own track
+            # drain strap up to the switch source
             core.box(METAL1, cx - 0.08, trans_y + FINGER_W, cx + 0.08, switch_y)
-            track = dp_track if branch == "P" else dn_track
-            core.via(METAL1, METAL2, cx, sum(track) / 2)
+            core.via(METAL1, METAL2, cx, bridge_y)
+
+        # join the unit's two straps, and no more, so that its drain node stays small
+        first_strap = x + 0.07 + FINGER_PITCH + 0.08
+        core.box(METAL2, first_strap - 0.145, bridge_y - 0.15,
+                 first_strap + (TRANS_UNIT_FINGERS - 2) * FINGER_PITCH + 0.145, bridge_y + 0.15)
 
         # switch unit over the transconductor unit, source strips over its drain strips
         sx0 = x + FINGER_PITCH

@@ -38,18 +38,97 @@ def _mos(words, line_number):
     return words[0], words[1], words[2], words[3], words[4], words[5], params
 
 
-def merge_fingers(text):
-    """Join transistors that share every terminal and length into one device of many fingers.
+def schematic_instances(path, top):
+    """ng of every transistor of the flattened schematic, grouped like the extracted fingers.
 
-    Magic extracts each finger as its own device. The fingers of one drawn device share gate,
-    bulk and the pair of diffusion nets, so they merge into one device whose width, areas and
-    perimeters are the sums and whose ng is the count. A finger whose drain and source are
-    swapped is turned round first, so that its drain area joins the other drains.
+    Nets carry the names that signoff gives the extracted netlist: the top cell's ports as
+    written, its own nets in lower case, and a subcircuit's nets behind its instance names
+    (XMI/DP becomes xmi_dp).
+    """
+    cells = _read_subckts(Path(path))
+    if top not in cells:
+        raise MeasureError(f"extracted: no subckt {top} in {path}")
+    found = {}
+    ports, body = cells[top]
+    _flatten(cells, body, {port: port for port in ports}, "", found)
+    return found
+
+
+def _read_subckts(path, seen=None):
+    seen = set() if seen is None else seen
+    if path in seen:
+        return {}
+    seen.add(path)
+    try:
+        raw = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"extracted: {path} can't be read ({error})") from None
+
+    # join continuation lines and drop comments
+    lines = []
+    for line in raw:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".include":
+            cells.update(_read_subckts(path.parent / words[1].strip("'\""), seen))
+        elif keyword == ".subckt":
+            current = words[1]
+            cells[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and words[0][:1].upper() == "X":
+            cells[current][1].append(words)
+    return cells
+
+
+def _flatten(cells, body, nets, prefix, found):
+    def net(name):
+        return nets.get(name, f"{prefix}{name}".lower())
+
+    for words in body:
+        positional = [word for word in words if "=" not in word]
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        kind = positional[-1]
+        if kind in MOS_MODELS:
+            drain, gate, source, bulk = (net(name) for name in positional[1:5])
+            first, second = sorted((drain, source))
+            key = (kind, round(spice_number(params["l"]) * 1e9, 3), gate, bulk, first, second)
+            found.setdefault(key, []).append(int(spice_number(params.get("ng", "1"))))
+        elif kind in cells:
+            ports, inner = cells[kind]
+            nodes = positional[1:-1]
+            if len(nodes) != len(ports):
+                raise MeasureError(f"extracted: {positional[0]} gives {len(nodes)} nets to {kind}, "
+                                   f"which has {len(ports)} ports")
+            mapping = {port: net(node) for port, node in zip(ports, nodes)}
+            _flatten(cells, inner, mapping, f"{prefix}{positional[0]}_", found)
+
+
+def merge_fingers(text, instances=None):
+    """Join the fingers of each drawn transistor into one device of many fingers.
+
+    Magic extracts each finger as its own device. Fingers that share gate, bulk, length and
+    the pair of diffusion nets are parallel. They are split into as many devices as the
+    schematic has parallel instances there, with each instance's finger count (instances
+    from schematic_instances), or joined into one device where the schematic has none, such
+    as dummies. Each device's width, areas and perimeters are the sums over its fingers. A
+    finger whose drain and source are swapped is turned round first, so that its drain area
+    joins the other drains.
     """
     lines = text.splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MeasureError("extracted: no .subckt in the netlist")
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for number, line in enumerate(lines, 1):
         words = line.split()
         mos = _mos(words, number) if words and words[0][:1].upper() == "X" else None
@@ -62,32 +141,45 @@ def merge_fingers(text):
         fixed = tuple(sorted((key, value) for key, value in params.items() if key not in SUMMED + ("ng",)))
         key = (model, gate, bulk, first, second, fixed)
         if key not in groups:
-            groups[key] = {"name": name, "fingers": 0, **{item: 0.0 for item in SUMMED}}
-            order.append(key)
+            groups[key] = []
             out.append(key)
-        group = groups[key]
-        fingers = int(spice_number(params.get("ng", "1")))
-        group["fingers"] += fingers
-        group["w"] += spice_number(params["w"])
+        finger = {"name": name, "fingers": int(spice_number(params.get("ng", "1"))),
+                  "w": spice_number(params["w"])}
         for side, other in (("d", "s"), ("s", "d")):
-            area, perimeter = f"a{side}", f"p{side}"
-            source_area, source_perimeter = (f"a{other}", f"p{other}") if turned else (area, perimeter)
-            group[area] += spice_number(params.get(source_area, "0"))
-            group[perimeter] += spice_number(params.get(source_perimeter, "0"))
+            taken = other if turned else side
+            finger[f"a{side}"] = spice_number(params.get(f"a{taken}", "0"))
+            finger[f"p{side}"] = spice_number(params.get(f"p{taken}", "0"))
+        groups[key].append(finger)
 
-    # write each group where its first finger stood
-    merged = []
+    # write each group's devices where its first finger stood
+    merged, devices = [], 0
     for item in out:
         if isinstance(item, str):
             merged.append(item)
             continue
         model, gate, bulk, first, second, fixed = item
-        group = groups[item]
+        fingers = groups[item]
+        total = sum(finger["fingers"] for finger in fingers)
+        length = round(spice_number(dict(fixed)["l"]) * 1e9, 3)
+        sizes = (instances or {}).get((model, length, gate, bulk, first, second), [total])
+        if sum(sizes) != total:
+            raise MeasureError(f"extracted: {total} fingers of {model} on {first}, {gate}, {second} against "
+                               f"{sum(sizes)} in the schematic's instances {sizes}")
         values = " ".join(f"{key}={value}" for key, value in fixed if key != "pre_layout")
-        merged.append(f"{group['name']} {first} {gate} {second} {bulk} {model} w={group['w']:.6g} "
-                      f"{values} ng={group['fingers']} ad={group['ad']:.6g} as={group['as']:.6g} "
-                      f"pd={group['pd']:.6g} ps={group['ps']:.6g} pre_layout=0".replace("  ", " "))
-    return "\n".join(merged) + "\n", len(order)
+        index = 0
+        for size in sizes:
+            chunk = []
+            while sum(finger["fingers"] for finger in chunk) < size:
+                chunk.append(fingers[index])
+                index += 1
+            if sum(finger["fingers"] for finger in chunk) != size:
+                raise MeasureError(f"extracted: the fingers of {fingers[0]['name']} do not split as {sizes}")
+            sums = {item: sum(finger[item] for finger in chunk) for item in SUMMED}
+            merged.append(f"{chunk[0]['name']} {first} {gate} {second} {bulk} {model} w={sums['w']:.6g} "
+                          f"{values} ng={size} ad={sums['ad']:.6g} as={sums['as']:.6g} "
+                          f"pd={sums['pd']:.6g} ps={sums['ps']:.6g} pre_layout=0".replace("  ", " "))
+            devices += 1
+    return "\n".join(merged) + "\n", devices
 
 
 def main(arguments=None):
@@ -95,10 +187,17 @@ def main(arguments=None):
                                      description="Merge the fingers of an extracted netlist.")
     parser.add_argument("netlist", type=Path)
     parser.add_argument("output", type=Path)
+    parser.add_argument("--schematic", type=Path, help="SPICE file whose instances set the devices")
+    parser.add_argument("--top", help="the extracted cell's subckt in the schematic")
     options = parser.parse_args(arguments)
     try:
         text = options.netlist.read_text()
-        merged, devices = merge_fingers(text)
+        instances = None
+        if options.schematic is not None:
+            if not options.top:
+                raise MeasureError("extracted: --schematic needs --top")
+            instances = schematic_instances(options.schematic, options.top)
+        merged, devices = merge_fingers(text, instances)
     except (OSError, UnicodeDecodeError, MeasureError) as error:
         print(f"extracted: {error}", file=sys.stderr)
         return 1

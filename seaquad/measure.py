@@ -190,21 +190,31 @@ def tone(t, v, freq, t_start, t_stop, highest=None, step=None):
     return complex(2.0 / grid.size * np.sum(samples * np.exp(-2j * np.pi * freq * grid)))
 
 
-def tone_on_ramp(t, v, freq, t_start, t_stop, highest=None, step=None):
+def tone_on_ramp(t, v, freq, t_start, t_stop, highest=None, step=None, others=()):
     """Phasor of v = A*cos(2*pi*freq*t + phi) + c0 + c1*t, over whole periods ending at t_stop.
 
     The tone and the straight line are fitted together. Subtracting a fitted line first would
-    take part of the tone with it, by an amount that depends on the tone's phase.
+    take part of the tone with it, by an amount that depends on the tone's phase. Tones at the
+    frequencies in others (LO feedthrough, say) are fitted too and left out of the result,
+    because over a window that holds no whole number of their periods they would leak into
+    the tone.
     """
     freq, grid, samples = _whole_periods(t, v, freq, t_start, t_stop, highest, step, "tone on ramp")
     count = grid.size
+    others = [_positive(other, "other frequency") for other in others]
+    if any(abs(other - freq) * (grid[-1] - grid[0]) < 1 for other in others):
+        raise MeasureError("tone on ramp: another frequency lies within one bin of the tone")
+    if others and max(others) > (freq if highest is None else _positive(highest, "highest")):
+        raise MeasureError("tone on ramp: another frequency lies above the resampling grid's highest")
 
-    # Least squares on cos, sin, offset and slope
+    # Least squares on cos, sin, offset and slope, and on each other tone
     phase = 2 * np.pi * freq * grid
     centred = (grid - grid.mean()) * freq
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(count), centred])
-    (cosine, sine, _, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    return complex(cosine, -sine)
+    columns = [np.cos(phase), np.sin(phase), np.ones(count), centred]
+    for other in others:
+        columns += [np.cos(2 * np.pi * other * grid), np.sin(2 * np.pi * other * grid)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    return complex(solution[0], -solution[1])
 
 
 def windowed_tone(t, v, freq, t_start, t_stop, highest=None, step=None):

@@ -320,3 +320,27 @@ def test_iq_balance_wraps_into_half_open_range():
 def test_iq_balance_refuses_bad_phasors(pair):
     with pytest.raises(MeasureError):
         measure.iq_balance(*pair)
+
+
+# Tone on a ramp with LO feedthrough
+
+def test_tone_on_ramp_fits_out_a_feedthrough_over_one_period():
+    time = uneven_times(25e-9, 8e-12)
+    tone = 0.02 * np.cos(2 * np.pi * 100e6 * time + 0.9)
+    feedthrough = 0.0066 * np.cos(2 * np.pi * 3.96e9 * time + 0.3) + 0.003 * np.cos(2 * np.pi * 4.06e9 * time)
+    wave = tone + feedthrough + 0.4 + 2e6 * time
+    plain = measure.tone_on_ramp(time, wave, 100e6, 12e-9, 22e-9, highest=8.976e9)
+    fitted = measure.tone_on_ramp(time, wave, 100e6, 12e-9, 22e-9, highest=8.976e9, others=(3.96e9, 4.06e9))
+    assert abs(fitted) == pytest.approx(0.02, rel=1e-3)
+    assert np.angle(fitted) == pytest.approx(0.9, abs=2e-3)
+
+    # without the feedthrough terms the tone is read off by more than the fitted error
+    assert abs(abs(plain) - 0.02) > 5 * abs(abs(fitted) - 0.02)
+
+
+@pytest.mark.parametrize("others", [(100.5e6,), (20e9,), (-3.96e9,), ("garbled",)])
+def test_tone_on_ramp_refuses_bad_other_frequencies(others):
+    time = np.linspace(0, 20e-9, 8001)
+    wave = np.cos(2 * np.pi * 100e6 * time)
+    with pytest.raises(MeasureError):
+        measure.tone_on_ramp(time, wave, 100e6, 0, 20e-9, highest=8.976e9, others=others)
