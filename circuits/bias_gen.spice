@@ -85,16 +85,17 @@ XMTI3N TB3 T3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMTG3P G3 TB3 Y VDD sg13_lv_pmos w=0.5u l=0.13u
 XMTG3N G3 TB3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* trim DAC, I0 = 7 units and bits of 1, 2, 4 and 8 units
-* conversion gain goes as about I^0.8 at code 0 and I^0.6 at code 15, so Ilsb/I0 = 1/7
-* keeps the first step under 1 dB and the span over 6.4 dB at every corner
+* trim DAC, I0 = 15 fingers and bits of 2, 4, 8 and 16 fingers
+* conversion gain goes as about I^0.8 at code 0 and I^0.6 at code 15; on the drawn core the
+* drain nodes also cost gain at code 0, where the switches' 1/gm is highest, so
+* Ilsb/I0 = 2/15 keeps the first step under 1 dB and the span over 6.4 dB at every corner
 * The bits need no gating by EN: with VND and Y clamped low every unit is off.
 * each bit's units share one drain and switch, so each bit is one instance of unit fingers
 * A unit is two of the reference's 1u/1u fingers, so the replica can be two fingers wide;
 * with one 1u unit and one 4u replica finger the first step spread to 1.2 dB in 20 samples.
 * 2u fingers carried 8 % more than twice a 1u finger and moved the untrimmed gain 0.3 dB.
-XMU0 DD0 VND VSS VSS sg13_lv_nmos w=14u l=1u ng=14
-XMS0 VPD Y DD0 VSS sg13_lv_nmos w=28u l=0.13u ng=14
+XMU0 DD0 VND VSS VSS sg13_lv_nmos w=15u l=1u ng=15
+XMS0 VPD Y DD0 VSS sg13_lv_nmos w=30u l=0.13u ng=15
 XMU1 DD1 VND VSS VSS sg13_lv_nmos w=2u l=1u ng=2
 XMS1 VPD G0 DD1 VSS sg13_lv_nmos w=4u l=0.13u
 XMU2 DD2 VND VSS VSS sg13_lv_nmos w=4u l=1u ng=4
