@@ -7,7 +7,7 @@ import numpy as np
 
 from seaquad import measure
 from seaquad.measure import MeasureError
-from seaquad.run import (BANDS_HZ, RF_DBM, RUN_S, SETTLE_S, TARGET_DB, TONE_HZ, TRIM_LO_HZ,
+from seaquad.run import (BANDS_HZ, PROBE_S, RF_DBM, RUN_S, SETTLE_S, TARGET_DB, TONE_HZ, TRIM_LO_HZ,
                          UNTRIMMED_CODE, Corner, simulate)
 from seaquad.trim import search
 
@@ -55,19 +55,25 @@ def _nodes(expression):
     return re.findall(r"[vi]\([a-z0-9_.]+\)", expression)
 
 
-def detrended_tone(t, v, freq, start, stop):
-    """Phasor at freq on top of a straight-line drift (the AC coupling still recovers)."""
-    return measure.tone_on_ramp(t, v, freq, start, stop, highest=GRID_HZ)
+def detrended_tone(t, v, freq, start, stop, lo_hz=None):
+    """Phasor at freq on top of a straight-line drift (the AC coupling still recovers).
+
+    With lo_hz, the LO and RF feedthrough and the LO's second harmonic are fitted out too,
+    which lets a window of one baseband period read the tone.
+    """
+    others = () if lo_hz is None else (lo_hz, lo_hz + freq, 2 * lo_hz)
+    return measure.tone_on_ramp(t, v, freq, start, stop, highest=GRID_HZ, others=others)
 
 
-def path_gains(t, paths, p_dbm, start, stop, tone=TONE_HZ):
+def path_gains(t, paths, p_dbm, start, stop, tone=TONE_HZ, lo_hz=None):
     """Conversion gain in dB of each differential baseband waveform."""
-    return [measure.conversion_gain_db(abs(detrended_tone(t, v, tone, start, stop)), p_dbm) for v in paths]
+    return [measure.conversion_gain_db(abs(detrended_tone(t, v, tone, start, stop, lo_hz)), p_dbm)
+            for v in paths]
 
 
-def tone_gains(folder, p_dbm, start, stop, columns=2):
+def tone_gains(folder, p_dbm, start, stop, columns=2, lo_hz=None):
     data = measure.read_wrdata(folder / "out.txt", columns)
-    return path_gains(data[0], data[1:3], p_dbm, start, stop), data
+    return path_gains(data[0], data[1:3], p_dbm, start, stop, lo_hz=lo_hz), data
 
 
 def check_bias(folder):
@@ -82,14 +88,14 @@ def check_bias(folder):
     raise MeasureError("no VBIAS sample in the log")
 
 
-def converted(corner, name, code, lo_hz, vdd=None, temp=None, extra_saves=()):
+def converted(corner, name, code, lo_hz, vdd=None, temp=None, extra_saves=(), stop=RUN_S):
     """Gains of I and Q in dB, and the data, from one run from the operating point."""
     params = {"code": code, "flo": lo_hz}
     saves = OUTPUTS + tuple(extra_saves)
     folder = simulate(corner, name, params, rf_tone(RF_DBM, lo_hz + TONE_HZ) + "\n" + en_high(),
-                      control(RUN_S, saves), vdd=vdd, temp=temp)
+                      control(stop, saves), vdd=vdd, temp=temp)
     check_bias(folder)
-    gains, data = tone_gains(folder, RF_DBM, SETTLE_S, RUN_S, len(saves))
+    gains, data = tone_gains(folder, RF_DBM, SETTLE_S, stop, len(saves), lo_hz=lo_hz)
     print(f"{name}: code {code}, LO {lo_hz / 1e9:.3f} GHz, I {gains[0]:.3f} dB, Q {gains[1]:.3f} dB", flush=True)
     return gains, data
 
@@ -99,7 +105,8 @@ def trim_search(corner, name):
     results = {}
 
     def probe(code):
-        gains, _ = converted(corner, f"{name}_code{code}", code, TRIM_LO_HZ, vdd=TRIM_VDD, temp=TRIM_TEMP)
+        gains, _ = converted(corner, f"{name}_code{code}", code, TRIM_LO_HZ, vdd=TRIM_VDD, temp=TRIM_TEMP,
+                             stop=PROBE_S)
         results[code] = gains
         return float(np.mean(gains))
 

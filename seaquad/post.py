@@ -200,7 +200,7 @@ def lostart(arguments):
 
 # trim DAC, as driven by benches/dac.sp
 DAC_CODES = 16
-DAC_WINDOW_S = (10e-9, 30e-9)
+DAC_WINDOW_S = (10e-9, 20e-9)
 
 
 def dac(arguments):
@@ -210,7 +210,7 @@ def dac(arguments):
     for code in range(DAC_CODES):
         data = measure.read_wrdata(folder / f"dac_code{code}", 2)
         t = data[0]
-        pair = [detrended_tone(t, v, arguments.tone, *DAC_WINDOW_S) for v in data[1:]]
+        pair = [detrended_tone(t, v, arguments.tone, *DAC_WINDOW_S, lo_hz=arguments.lo) for v in data[1:]]
         gains.append([measure.conversion_gain_db(abs(phasor), arguments.prf) for phasor in pair])
         phasors.append(pair)
         offsets.append([operating_point(t, v) for v in data[1:]])
@@ -278,6 +278,7 @@ def main():
     parser.add_argument("--tone", type=float, default=100e6)
     parser.add_argument("--prf", type=float, default=-30.0)
     parser.add_argument("--start", type=float, default=20e-9)
+    parser.add_argument("--lo", type=float, help="LO frequency whose feedthrough the tone fit takes out")
     arguments = parser.parse_args()
     try:
         {"convert": convert, "s11": s11, "noise": noise, "startup": startup,

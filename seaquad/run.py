@@ -24,6 +24,9 @@ BANDS_HZ = (3.432e9, 3.96e9, 4.488e9)
 SETTLE_S = 10e-9
 RUN_S = 30e-9
 
+# trim probes, one baseband period with the LO feedthrough fitted out
+PROBE_S = 20e-9
+
 
 class Corner:
     """The corner that signoff hands a command bench, from its environment."""

@@ -264,7 +264,7 @@ def dac_runs(folder, q_gain_db=0.3, q_phase_deg=88.0, offset=0.005):
 
 def test_dac_post_known_answer(folder, capsys):
     dac_runs(folder)
-    post.dac(argparse.Namespace(prf=-30.0, tone=100e6))
+    post.dac(argparse.Namespace(prf=-30.0, tone=100e6, lo=3.96e9))
     found = figures(capsys.readouterr().out)
     assert found["span_db"] == pytest.approx(7.5, abs=0.01)
     assert found["step_db"] == pytest.approx(0.5, abs=0.01)
@@ -279,4 +279,4 @@ def test_dac_post_refuses_a_run_that_misses_the_operating_point(folder):
     t = np.linspace(1e-9, 30e-9, 5801)
     write(folder / "dac_code7", t, [np.cos(2 * math.pi * 100e6 * t)] * 2)
     with pytest.raises(MeasureError):
-        post.dac(argparse.Namespace(prf=-30.0, tone=100e6))
+        post.dac(argparse.Namespace(prf=-30.0, tone=100e6, lo=3.96e9))
