@@ -521,22 +521,25 @@ the offset is the differential voltage at the BB pins at the operating point, wh
 the settled offset because the coupling capacitors block the mixer's own. Each figure
 is the largest magnitude over the 16 codes.
 
-==================  ======  ====================================  ====================
-Row                 Limit   Basis                                 20 samples at tt
-==================  ======  ====================================  ====================
-iq_gain_mismatch    0.5 dB  with 5 degrees, image 25 dB down      0.03 to 0.64 dB
-iq_phase_mismatch   5 deg   with 0.5 dB, image 25 dB down         0.23 to 2.24 deg
-bb_offset_mismatch  10 mV   half the wake-up offset window        0.22 to 5.77 mV
-==================  ======  ====================================  ====================
+==================  ======  ====================================  ====================  ====================
+Row                 Limit   Basis                                 First run             Drawn core
+==================  ======  ====================================  ====================  ====================
+iq_gain_mismatch    0.5 dB  with 5 degrees, image 25 dB down      0.03 to 0.64 dB       0.06 to 0.45 dB
+iq_phase_mismatch   5 deg   with 0.5 dB, image 25 dB down         0.23 to 2.24 deg      0.43 to 2.21 deg
+bb_offset_mismatch  10 mV   half the wake-up offset window        0.22 to 5.77 mV       0.84 to 6.77 mV
+==================  ======  ====================================  ====================  ====================
 
 Together, 0.5 dB and 5 degrees leave the self-image of a direct-conversion receiver
 25 dB under the wanted signal, well below the signal-to-noise ratio at which it
 demodulates. The follower pairs alone give an offset of 2.1 mV (one sigma, from the
-kit's matching coefficients), so 10 mV is about 4.7 sigma. Two of the 20 samples miss
-the gain row (0.61 and 0.64 dB), and the row is listed in ``signoff/pending``. The
-imbalance is nearly the same at every code (0.27 dB sigma at mid codes), so it comes
-from the mixer cores, loads and LO buffers rather than from the bias, and it is left
-to the RF core work. The phase is printed now because an I/Q phase trim is planned.
+kit's matching coefficients), so 10 mV is about 4.7 sigma. In the first run, on the
+schematic with one instance a transconductor, two of the 20 samples missed the gain
+row (0.61 and 0.64 dB). The imbalance was nearly the same at every code (0.27 dB
+sigma at mid codes), so it came from the RF core rather than from the bias. The RF
+core layout notes trace it to the transconductors' length mismatch, and with one
+instance a drawn unit the extracted core meets the row (``signoff sim
+signoff/seaquad.toml dac --corner tt``, 20 samples). The phase is printed now because
+an I/Q phase trim is planned.
 
 Crossings
 ---------
@@ -544,21 +547,21 @@ Crossings
 The four corners pair the slow process with low supply and the fast process with high
 supply and heat. The crossings that the ranges also allow were run once, outside CI,
 with ``make crossings JOBS=3`` (``signoff run -j 3 crossings/crossings.toml``), on the
-schematic. Each bench that trims runs at the code that the trim bench finds on that
-process at 27 C and 1.2 V (the corner's ``trimmed`` parameter: 4 on ss, 5 on ff). The
-run ended in SIGNOFF PASS, with every row at the limits of ``signoff/seaquad.toml``
-(the lowest quiescent pin at the limit of headroom_mismatch), and took 1376 s of CPU
-and 468 s of wall time.
+extracted core with the other blocks as schematics. Each bench that trims runs at the
+code that the trim bench finds on that process at 27 C and 1.2 V (the corner's
+``trimmed`` parameter: 5 on ss, 6 on ff). The run ended in SIGNOFF PASS, with every row
+at the limits of ``signoff/seaquad.toml`` (the lowest quiescent pin at the limit of
+headroom_mismatch).
 
 =============  ============================  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Corner         Devices, supply, temperature  Gain   LO     Bias   Rearm  HP     P1dB   Sink   Pin    Off
 =============  ============================  =====  =====  =====  =====  =====  =====  =====  =====  =====
-slow_cold      ss, 1.08 V, -40 C, wcs        3.63   5.1    39.4   1.000  1.05   -2.2   0.251  0.341  0.13
-fast_hot_low   ff, 1.08 V, 85 C, bcs         2.82   2.5    31.6   1.000  2.79   -0.3   0.363  0.415  2.21
-fast_cold      ff, 1.32 V, -40 C, bcs        4.85   2.0    24.4   1.000  2.11   1.4    0.362  0.429  0.15
-slow_cold_bcs  ss, 1.08 V, -40 C, bcs        3.64   3.9    30.7   1.000  2.11   -4.3   0.269  0.345  0.12
-slow_hot_bcs   ss, 1.08 V, 85 C, bcs         3.46   3.9    30.9   1.000  2.79   -5.6   0.337  0.399  0.27
-fast_hot_wcs   ff, 1.08 V, 85 C, wcs         2.98   3.2    38.7   1.000  1.39   0.5    0.345  0.401  2.23
+slow_cold      ss, 1.08 V, -40 C, wcs        4.63   3.4    39.9   1.000  1.05   -1.8   0.250  0.341  0.13
+fast_hot_low   ff, 1.08 V, 85 C, bcs         3.13   1.7    30.3   1.000  2.79   0.5    0.363  0.415  2.25
+fast_cold      ff, 1.32 V, -40 C, bcs        5.12   1.4    24.2   1.000  2.11   1.8    0.362  0.429  0.14
+slow_cold_bcs  ss, 1.08 V, -40 C, bcs        4.20   2.8    30.7   1.000  2.11   -3.2   0.269  0.345  0.12
+slow_hot_bcs   ss, 1.08 V, 85 C, bcs         3.91   2.7    30.5   1.000  2.79   -4.2   0.337  0.399  0.27
+fast_hot_wcs   ff, 1.08 V, 85 C, wcs         3.63   2.1    39.3   1.000  1.39   1.0    0.345  0.401  2.26
 =============  ============================  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 The columns are the worst conversion gain over I, Q and the three bands (dB, gain
@@ -566,10 +569,11 @@ bench), the LO buffer start-up (ns, lostart), the bias start-up (ns, startup), t
 WAKE re-arm ratio, the high-pass corner (MHz, baseband), P1dB (dBm) and the sink's
 drain-source voltage at -15 dBm (V, p1db), the lowest quiescent pin (V, headroom)
 and the power-down current (uA, powerdown). fast_hot_low is the case of review item
-V4. Its gain of 2.82 dB at 4.488 GHz is 0.8 dB over the limit on the schematic, and
-it is the crossing to watch once the extracted core replaces the schematic. The
-lowest P1dB (-5.6 dBm) is at ss devices with bcs passives and 85 C, still 9 dB over
-its limit.
+V4. On the extracted core it converts at 3.13 dB, 1.1 dB over the limit, where the
+schematic of the first cut gave 2.82 dB at code 5. The lowest P1dB (-4.2 dBm) is at ss
+devices with bcs passives and 85 C, 11 dB over its limit. The first run of this table,
+on the schematic before the band tilt and drain-node work, gave 2.82 dB at
+fast_hot_low and -5.6 dBm at slow_hot_bcs.
 
 Simulation cost
 ---------------
@@ -730,3 +734,42 @@ the whole core, and with ``signoff sim signoff/seaquad.toml convert --corner tt`
   summing widths, areas and perimeters and counting ng, and both configurations
   simulate that netlist through the ``extracted`` key. Every wiring capacitor of
   Magic's extraction is kept.
+- **Drain nodes on the drawn core (V6).** The first drawn mixer core joined the two
+  units of each branch through Metal2 tracks across the row, and each of DP and DN
+  carried 9.1 fF of wiring, 1.5 fF of it to the other node. On the extracted core the
+  dac bench read a first step of 1.34 dB at tt against 0.95 dB on the schematic,
+  because code 0 converted at 0.21 dB against 0.83 dB: the switch refills its drain
+  node every LO half cycle through a 1/gm that is largest at code 0. The same
+  netlist with the DP and DN wiring capacitors deleted read 1.28 dB at code 0 (scratch
+  run of the convert deck at code 0, tt). Each unit's transconductor and switch now
+  share a drain node of their own (DP1, DP2, DN1, DN2), joined only by a 1.3 um
+  Metal2 bridge between the unit's two straps, and the straps are 1.0 um long instead
+  of 1.8 um. Each node carries 3.6 fF, most of it the Metal1 strips of the devices
+  themselves, and code 0 reads 0.66 dB. The first step was then 1.09, 1.04 and
+  1.18 dB at tt, slow_cold and fast_hot (``signoff sim signoff/seaquad.toml dac
+  --corner C --samples 0``), too close to 1.2 dB for the 20 mismatch samples. The
+  DAC's offset current went from 14 to 15 fingers: the first step reads 0.92 and
+  0.98 dB and the span 6.92 and 6.48 dB at tt and fast_hot. With 17 fingers the span
+  fell to 5.75 dB at fast_hot, and with 16 to 6.11 dB.
+- **I/Q gain under mismatch.** With the 20 samples of the convert deck at tt (code 8,
+  schematic), the gain of Q over I spread with a sigma of 0.20 dB. With the kit's
+  mismatch switched off in the transconductors alone it was 0.06 dB, and in every
+  device of the RF core 0.02 dB. The kit draws a length offset of 2 nm once an
+  instance, unscaled by area, and at L = 0.13 um the reverse short-channel effect
+  raises gm by 2.5 % for 2 nm (scratch operating points at a VGS of 0.5 V; 0.9 % at
+  L = 0.18 um). The transconductors and switches are now one instance a drawn unit,
+  two a branch, and the finger merge of the extracted netlist keeps the schematic's
+  instances (``--schematic`` of ``seaquad.extracted``). The sigma became 0.18 dB on
+  the schematic and 0.15 dB on the extracted core, and the dac bench's 20 samples read
+  0.45 dB at worst against the 0.5 dB of iq_gain_mismatch (0.65 dB before). A longer
+  transconductor was not
+  tried, because it doubles the current at the same VBIAS and adds 38 % of gate
+  capacitance, which would move the input match, the DAC and the band tilt.
+- **Shorter runs through the LO feedthrough fit.** Each DAC code and each trim probe
+  now runs 20 ns and reads the tone over 10 to 20 ns, one baseband period, with the
+  LO and RF feedthrough and the LO's second harmonic fitted out of the window
+  (``tone_on_ramp`` with ``others``). On one dac run at tt (extracted core, before the
+  drain-node change) the span, largest and smallest step read 7.809, 1.335 and
+  0.218 dB this way, against 7.834, 1.342 and 0.250 dB over two periods from 10 ns
+  without the fit, and 7.804, 1.334 and 0.217 dB over one period without it, where code 0
+  read 0.06 dB higher than with it. The trim probes only choose the code.

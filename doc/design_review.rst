@@ -99,12 +99,13 @@ README and the design notes.
      - high
      - The trim bench converts the three band centres at the trimmed code and
        judges the value of I or Q farthest from 5 dB. The band tilt came down
-       through the input match (3.0 nH coil, 36 fF RFG top-up a core), a first LO
+       through the input match (3.0 nH coil, an RFG top-up of 28 fF a core beside
+       the drawn wiring), a first LO
        stage twice as wide, a 24 um switch, and a 525 ohm load that lets every
        process corner trim to code 5 to 7, where the tilt is small. The
        tester's target is 5.1 dB.
-     - gain_trim at tt, slow_cold and fast_hot (trim bench, every band printed),
-       and gain at every corner.
+     - gain_trim at tt, slow_cold and fast_hot on the extracted core (trim bench,
+       every band printed), and gain at every corner.
    * - V2
      - No row compared Q with I. With LO90 and LO180 swapped, the I pair is
        driven 90 degrees apart, the fundamental falls about 3 dB, the trim wins
@@ -128,6 +129,16 @@ README and the design notes.
        8 mV (one sigma).
      - headroom_mismatch (12 samples at slow_cold), sink_headroom at every
        corner, and the headroom and p1db benches at the crossings.
+   * - V4
+     - At ff, 1.08 V, 85 C with bcs passives, trim code 5 and a 4.488 GHz LO, the
+       schematic converted at 2.82 dB, 0.8 dB over the gain limit before any
+       layout parasitic.
+     - medium
+     - The band tilt work of V1 raised the high band. The case is the crossing
+       fast_hot_low of crossings/crossings.toml, run on the extracted core at
+       the trimmed code of the ff models. It meets the limit there (figure in
+       the design notes), so it is not kept as a row.
+     - make crossings (gain at fast_hot_low), outside CI.
    * - V5
      - The clean-clone CI run of 1b0fc80 took 1842 s on 8 cores and about
        227 core-minutes, 128 of them in the DAC bench. On a 2-core machine
@@ -145,9 +156,10 @@ README and the design notes.
        4.488 GHz and code 8 from 5.91 to 5.50 dB, because the switch refills the
        node after every LO edge.
      - medium
-     - Each transconductor and its switch are drawn side by side with 4 um
-       fingers and a short DP strap. The schematic was evaluated with 3 fF on
-       each node in place of the drawn core, and the sensitivity is in the design
-       notes.
-     - gain and gain_trim on the extracted core, once the layout is drawn
-       (rf_core_layout in signoff/pending).
+     - Each unit of a transconductor has its switch unit directly over its
+       fingers, with 4 um fingers in both, and the two share a drain node of
+       their own: a 1.0 um strap and a 1.3 um bridge, 3.6 fF a unit in the
+       extraction. Joining the units across the row had cost 1.07 dB at code 0
+       on the extracted core, so the DAC's offset current went up one finger.
+     - gain, gain_trim, dac_step and dac_span on the extracted core at every
+       corner, and the DP1, DP2, DN1 and DN2 capacitance in the design notes.
