@@ -1,27 +1,15 @@
 """RF core layout"""
-import os
 import sys
 from pathlib import Path
 
-PDK_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [str(PDK_PYTHON), str(PDK_PYTHON / "pycell4klayout-api/source/python")]
-import klayout.db as db  # noqa: E402
+# the LO buffer module loads the kit's PCells and holds the layer map
+sys.path.insert(0, str(Path(__file__).parent))
+import lo_buffer  # noqa: E402
 
-sys.modules.setdefault("pya", db)
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-# layers (GDS layer, datatype) from sg13g2.map
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL3 = (30, 0)
-METAL4 = (50, 0)
-METAL5 = (67, 0)
-TOPMETAL1 = (126, 0)
-TEXT_OF = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25),
-           METAL5: (67, 25), TOPMETAL1: (126, 25)}
+db = lo_buffer.db
+GATPOLY = lo_buffer.GATPOLY
+METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1 = (lo_buffer.METAL[level] for level in range(1, 7))
+TEXT_OF = {layer: (layer[0], 25) for layer in (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1)}
 VIA_LAYER_NAME = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4",
                   METAL5: "Metal5", TOPMETAL1: "TopMetal1", GATPOLY: "GatPoly"}
 
@@ -409,8 +397,6 @@ def main():
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     if target == "rf_core":
-        sys.path.insert(0, str(Path(__file__).parent))
-        import lo_buffer
         draw_rf_core(layout, lo_buffer)
     else:
         core, geometry = draw_mixer_core(layout)

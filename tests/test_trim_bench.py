@@ -6,6 +6,7 @@ import pytest
 
 from seaquad import benches
 from seaquad.measure import MeasureError
+from test_post import figures
 
 LOW, MIDDLE, HIGH = benches.BANDS_HZ
 
@@ -70,15 +71,6 @@ def fake_converted(calls):
         gain = 1.0 + 0.5 * code + TILT_DB[lo_hz]
         return [gain, gain + 0.02], None
     return converted
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, sep, rest = line.partition(" = ")
-        if sep and name.isidentifier():
-            found[name] = float(rest.split()[0])
-    return found
 
 
 def test_trim_bench_judges_every_band_at_the_trimmed_code(monkeypatch, capsys):
