@@ -147,10 +147,12 @@ README and the design notes.
      - Units that always conduct together are one instance of fingers, the LO
        phases start at their own zero crossings, and runs from the operating
        point last 30 ns with a window of two baseband periods from 10 ns. The
-       DAC codes, s11, power-down, staircase and wake runs are shorter. No row
-       or sample count changed.
-     - The CPU time of each bench from tools/bench_cpu.sh and the estimated
-       total in the design notes, and the wall time of CI.
+       DAC codes and the trim probes last 20 ns and read one period with the LO
+       feedthrough fitted out. The s11, power-down, staircase and wake runs are
+       shorter. The extracted core is simulated with its fingers merged, which
+       keeps it as fast as the schematic. No row or sample count changed.
+     - The CPU time of each bench from tools/bench_cpu.sh, the CPU and wall time
+       of the CI run in the README.
    * - V6
      - 10 fF of wire on each of DP and DN (about 65 um) took the tt conversion at
        4.488 GHz and code 8 from 5.91 to 5.50 dB, because the switch refills the

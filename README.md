@@ -5,7 +5,8 @@ multi-band UWB receiver (bands centred on 3.432, 3.96 and 4.488 GHz). It runs fr
 supply of 1.08 to 1.32 V over -40 to 85 C, takes a single-ended RF input from a 50 ohm
 source through an off-core coil, a 0/90/180/270 degree LO at 0 dBm, EN and a 4-bit gain
 trim code, and drives four baseband pins (BBIP, BBIN, BBQP, BBQN). Every block is built
-from the kit's sg13_lv devices, rppd, rhigh and cap_cmim.
+from the kit's sg13_lv devices, rppd, rhigh and cap_cmim, and the RF core is drawn and
+simulated from its extraction.
 
 ```
  RF pin -- coil (off-core) -- Cblk --+-- RFG: gates of the 4 transconductors, Rg to VBIAS
@@ -29,73 +30,136 @@ coupling resistors. With EN low, every current path is cut and the pins sit at V
 The project needs `signoff`, the sign-off command on this machine, and ngspice with the
 IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is
 signed off. Rows that are not met yet are listed in `signoff/pending`, which every run
-prints. Python 3.11 with numpy runs the measurement and trim scripts, and pytest runs
-their tests; `make` installs both into `build/venv`.
-
-You need two commands on a fresh machine:
+prints. Python 3.11 runs the measurement, trim and layout scripts. `make` installs numpy,
+pytest, klayout and psutil (which the kit's PCell library imports) into `build/venv`.
 
 | Command | What it does |
 |---|---|
-| `make convert` | one conversion at tt, code 8, 3.96 GHz, printing the gain of I and Q |
-| `make check` | gm/ID tables, the project's tests, `signoff run` on each configuration, and the open items |
+| `make convert` | one conversion at tt, code 8, 3.96 GHz, printing the gain of I and Q and their phase |
+| `make check` | gm/ID tables, the project's tests, the layout and its extraction, `signoff run` on each configuration, and the open items |
+| `make gds` | draws the RF core into `build/gds/rf_core.gds` |
+| `make layout` | the GDS, its Magic extraction through `signoff extract`, and the merge of its fingers into `build/extracted/rf_core_fingers.spice` |
+| `make layout-png` | the picture `doc/rf_core_layout.png` from the GDS |
+| `make BENCH CORNER=C` | one bench at one corner, for example `make dac CORNER=fast_hot` |
+| `make core CORNER=C` | the RF core's own row (`signoff/rf_core.toml`) at one corner |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, through `crossings/crossings.toml`, which CI does not run (`JOBS=3` caps the runs at once) |
+| `make gmid` | the gm/ID tables in `build/gmid/` |
 
-`.ci/run` installs what is missing and runs `make check`. You can run any bench at one
-corner with `make BENCH CORNER=slow_cold` (for example `make dac CORNER=fast_hot`), and
-`make gmid` writes the gm/ID tables to `build/gmid/`.
+`.ci/run` installs what is missing and runs `make check`.
 
-`make crossings` runs each block's shortest bench at the crossings of the ranges that
-the four corners leave out (for example ff at 1.08 V and 85 C, or ss devices with bcs
-passives). It uses `crossings/crossings.toml`, which CI does not run, and `JOBS=3` caps
-the simulations that run at once. Its last table of figures is in the design notes.
+## Layout
+
+The RF core (Cblk, both mixer cores and the four LO buffers) is drawn by
+`layout/rf_core.py` with IHP's PCells, and the LO buffer cell by `layout/lo_buffer.py`.
+The I core lies above the RF axis and the Q core is its mirror image below it. The RF pin
+and Cblk sit at the west edge on the axis, and the RFG buses of both cores meet on it. In
+each core the two transconductors are drawn as units A B B A with a dummy at each end,
+each switch unit sits directly over its own transconductor unit on a drain strap of
+1.0 um, and the loads and filter capacitors lie beyond the switches. The LO buffers of I
+(LO0, LO180) sit at the north edge and those of Q (LO90, LO270) at the south edge, each
+pair mirrored about the core's centre line, so every LO path has the same length and
+layers. The outputs leave at the east edge as matched pairs, and VSS (Metal1) and VDD
+(Metal2) form a ring.
+
+![RF core layout](doc/rf_core_layout.png)
+
+The core is 104.6 x 203.3 um (21,265 um2). In the CI run of commit 557b738, DRC in the kit's
+KLayout deck gave no error, LVS matched through Magic and netgen, and the planted layout
+fault (one LO buffer wired on to the other channel's switches) failed LVS. Magic extracts
+every finger as a device of its own, which the kit's model gives the gate fringe of a
+whole device, so `make layout` merges the fingers of each schematic instance and both
+configurations simulate that netlist (design notes). The extracted wiring against the
+schematic's estimates of the first cut:
+
+| Net | Estimate | Extracted |
+|---|---|---|
+| RFG | 22 fF | 39.7 fF (the top-up capacitor is 28 fF a core to match) |
+| each LO pin | 15 fF | 5.3 fF |
+| each switch gate (LOIP, LOIN) | 9 fF | 15.0 and 15.9 fF |
+| each transconductor drain node (DP1, DP2, DN1, DN2) | 3 fF | 3.6 fF |
+| each mixer output to the east edge | 6 fF | 17.0 and 17.5 fF |
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and was printed by
-`signoff run signoff/seaquad.toml` inside `.ci/run` on a clean clone of commit 530f242,
-on 2026-12-22. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C),
-slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives on the slow
-corners and bcs on the fast one. Rows gain_trim and gain_untrimmed run at 27 C and 1.2 V
-on each process corner's models. Mismatch rows take fixed seeds at tt. The last column is
-the bench and its CPU time at tt without mismatch samples, from `tools/bench_cpu.sh`
-(user plus system time of signoff and ngspice).
+The figures below were printed by `signoff run` inside `.ci/run` on a clean clone of
+commit 557b738, on 2026-12-23. Every bench that holds the RF core simulates its extracted
+netlist with the other blocks as schematics (source "extracted"); the baseband bench
+holds no RF core (source "schematic"). The signoff report labels every row of
+`signoff/seaquad.toml` "on the schematic" because three of its four cells are schematics
+(listed in `signoff/pending`). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
+-40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives on
+the slow corners and bcs on the fast one. Rows gain_trim and gain_untrimmed run at 27 C
+and 1.2 V on each process corner's models, where the trim lands on code 6 (tt), 5 (ss)
+and 6 (ff). Mismatch rows take fixed seeds at tt, and headroom_mismatch at slow_cold.
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench, CPU s at tt |
-|---|---|---|---|---|---|---|
-| convert_typ | at least 2 dB | 6.50 |  |  |  | convert, 29 |
-| gain | at least 2 dB | 4.49 | 3.53 | 3.43 | 4.05 | gain, 182 |
-| gain_trim | 4.25 to 5.75 dB | 5.14 | 4.89 |  | 5.05 | trim, 107 |
-| gain_untrimmed | none (printed) | 6.51 | 6.91 |  | 6.40 | trim, 107 |
-| p1db | at least -15 dBm | -0.7 | -4.4 | -3.7 | 1.2 | p1db, 291 |
-| s11 | at most -7 dB | -11.1 | -10.6 | -10.6 | -11.3 | s11, 92 |
-| wake | at most 150 ns | 83 | 105 | 103 | 64 | wake, 236 |
-| wake_mismatch | at most 150 ns | 86 (worst of 4 samples) |  |  |  | wake, 236 |
-| idd_active | at most 17 mA | 5.62 |  |  |  | gain, 182 |
-| idd_off | at most 5 uA | 0.10 | 0.06 | 0.12 | 1.64 | powerdown, 57 |
-| hp_corner | at most 4.125 MHz | 1.68 | 1.06 | 1.40 | 2.80 | baseband, 2 |
-| dac_span | at least 6 dB | 7.13 | 7.26 | 7.15 | 6.47 | dac, 281 |
-| dac_step | at most 1.2 dB | 0.92 | 0.95 | 0.95 | 0.84 | dac, 281 |
-| dac_step_mismatch | at most 1.2 dB | 0.99 (worst of 20 samples) |  |  |  | dac, 281 |
-| bias_startup | at most 50 ns | 28.9 | 31.8 | 33.9 | 33.6 | startup, 26 |
-| lo_startup | at most 30 ns | 3.3 | 5.7 | 5.7 | 2.1 | lostart, 30 |
-| nf | at most 15 dB (stretch) | 43.0 | 40.6 | 47.1 | 34.4 | noise, 29 |
-| sink_headroom | at least 0.15 V (own row) | 0.304 | 0.154 | 0.249 | 0.378 | p1db, 291 |
-| wake_rearm | 0.95 to 1.05 (own row) | 1.000 | 1.000 | 1.000 | 1.000 | startup, 26 |
-| dac_monotonic | at least 0 dB (own row) | 0.22 | 0.24 | 0.22 | 0.23 | dac, 281 |
-| dac_monotonic_mismatch | at least 0 dB (own row) | 0.18 (worst of 20 samples) |  |  |  | dac, 281 |
-| model_gain | at most 0.5 dB | not built | | | | model |
-| iip3 | at least -5 dBm (model, stretch) | not built | | | | model |
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| convert_typ | at least 2 dB | 6.00 |  |  |  | extracted | convert |
+| gain | at least 2 dB | 4.98 | 4.63 | 4.31 | 4.23 | extracted | gain |
+| gain_trim | 4.25 to 5.75 dB | 5.17 | 5.20 |  | 4.79 | extracted | trim |
+| gain_untrimmed | none (printed) | 5.99 | 6.54 |  | 5.81 | extracted | trim |
+| p1db | at least -15 dBm | 0.7 | -1.8 | -1.8 | 2.3 | extracted | p1db |
+| s11 | at most -7 dB | -8.3 | -7.9 | -7.7 | -8.9 | extracted | s11 |
+| wake | at most 150 ns | 77.5 | 96.3 | 95.0 | 63.8 | extracted | wake |
+| wake_mismatch | at most 150 ns | 78.8 (worst of 4) |  |  |  | extracted | wake |
+| idd_active | at most 17 mA | 6.15 |  |  |  | extracted | gain |
+| idd_off | at most 5 uA | 0.20 | 0.13 | 0.28 | 2.58 | extracted | powerdown |
+| hp_corner | at most 4.125 MHz | 1.67 | 1.05 | 1.39 | 2.79 | schematic | baseband |
+| dac_span | at least 6 dB | 6.92 | 6.97 | 6.94 | 6.48 | extracted | dac |
+| dac_step | at most 1.2 dB | 0.92 | 0.92 | 0.92 | 0.98 | extracted | dac |
+| dac_step_mismatch | at most 1.2 dB | 1.14 (worst of 20) |  |  |  | extracted | dac |
+| bias_startup | at most 50 ns | 30.5 | 39.9 | 38.8 | 32.3 | extracted | startup |
+| lo_startup | at most 30 ns | 2.1 | 3.4 | 3.4 | 1.5 | extracted | lostart |
+| nf | at most 15 dB (stretch) | 40.0 | 43.4 | 45.8 | 32.5 | extracted | noise |
+| model_gain | at most 0.5 dB | not built |  |  |  | model | model |
+| iip3 | at least -5 dBm (model, stretch) | not built |  |  |  | model | model |
+| sink_headroom | at least 0.15 V (own row) | 0.368 | 0.250 | 0.334 | 0.410 | extracted | p1db |
+| headroom_mismatch | at least 0.26 V (own row) |  | 0.328 (worst of 12) |  |  | extracted | headroom |
+| wake_rearm | 0.95 to 1.05 (own row) | 1.000 | 1.000 | 1.000 | 1.000 | extracted | startup |
+| dac_monotonic | at least 0 dB (own row) | 0.25 | 0.23 | 0.23 | 0.22 | extracted | dac |
+| dac_monotonic_mismatch | at least 0 dB (own row) | 0.19 (worst of 20) |  |  |  | extracted | dac |
+| quad_phase | 85 to 95 deg (own row) | 90.07 | 90.01 | 90.02 | 90.25 | extracted | convert |
+| iq_gain_mismatch | at most 0.5 dB (own row) | 0.45 (worst of 20) |  |  |  | extracted | dac |
+| iq_phase_mismatch | at most 5 deg (own row) | 2.21 (worst of 20) |  |  |  | extracted | dac |
+| bb_offset_mismatch | at most 10 mV (own row) | 6.77 (worst of 20) |  |  |  | extracted | dac |
+| core_gain | at least 6 dB (own row, `signoff/rf_core.toml`) | 7.69 |  | 7.58 | 6.86 | extracted | core |
 
 The gain row is the worst of I, Q and the three bands with the code trimmed at 27 C and
-1.2 V. The noise figure is an estimate from `.noise` at the operating point with the LO
-stopped, where both switches of a branch pair sit half on, so it is not the mixer's
-noise figure; the row is a stretch row and stays open in `signoff/pending`.
+1.2 V. core_gain is the differential gain at the core's outputs into the coupling
+network at code 8 and 4.488 GHz. The noise figure is an estimate from `.noise` at the
+operating point with the LO stopped, where both switches of a branch pair sit half on, so
+it is not the mixer's noise figure; the row is a stretch row and stays open in
+`signoff/pending`. The crossings of the ranges (for example ff at 1.08 V and 85 C, where
+the gain reads 3.13 dB) are in the design notes with the command that made them.
 
-A whole-circuit transient of 100 ns (the convert deck run to 100 ns at tt) costs 48 s of
-CPU. The CI run of commit 530f242 took 1681 s of wall time on 8 cores, of which the spec
-check took 1645 s; the 16-code DAC bench with its 20 mismatch samples is the largest part.
-The benches were made cheaper after that run (design review case V5), and the VCM
-generator was redesigned (case V3). The design notes give each bench's CPU time and the
-estimated total since then, from runs of single benches; CI has not run them yet.
+### CI cost
+
+The CPU time of each bench at tt, from `JOBS=4 tools/bench_cpu.sh` (user plus system time
+of signoff and its ngspice runs, one run each, extracted core), and the runs that CI
+makes of it:
+
+| Bench | CPU s at tt | Runs in CI |
+|---|---|---|
+| dac | 116 | 24 (4 corners, 20 samples) |
+| wake | 109 | 8 (4 corners, 4 samples) |
+| p1db | 166 | 4 |
+| gain | 75 | 4 |
+| trim | 66 | 3 |
+| s11 | 50 | 4 |
+| powerdown | 32 | 4 |
+| lostart | 26 | 4 |
+| startup | 22 | 8 (4 corners, and 4 for the start-up fault) |
+| convert | 14 | 8 (4 corners, and 4 for the swapped-LO fault) |
+| noise | 12 | 4 |
+| core | 32 | 3 |
+| headroom | 2 | 16 (4 corners, 12 samples) |
+| baseband | 1 | 4 |
+
+The sum is about 95 core-minutes at tt rates. A second clean-clone run of `.ci/run` on
+commit 557b738, timed whole, took 5670 s of CPU (94.5 core-minutes, with the package
+install, the gm/ID tables, the tests, the layout and both configurations with their
+faults) and 769 s of wall time on 8 cores, and printed the same figures as the first,
+which took 815 s. On a 2-core machine that is about 48 minutes.
 
 ## Files
 
@@ -103,12 +167,13 @@ estimated total since then, from runs of single benches; CI has not run them yet
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `mixer_core`, `lo_buffer`, `rf_core`, `bias_gen`, `bb_coupling`, `sf_buffer` and the top level `seaquad` |
 | `benches/` | plain ngspice decks and the evaluation board (`board.inc`) |
-| `seaquad/` | waveform measurements, the posts of the decks, the command benches and the production trim script (`trim.py`) |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `seaquad/` | waveform measurements, the finger merge of the extracted netlist, the posts of the decks, the command benches and the production trim script (`trim.py`) |
+| `signoff/` | the models configuration, the RF core's analog configuration, the copy of the locked limits and the pending list |
+| `layout/` | the RF core and LO buffer layout scripts, and the extraction configuration |
 | `crossings/` | the configuration of the crossings, run by `make crossings` and not by CI |
-| `tests/` | tests of the measurement and trim code, their inputs in `tests/cases/`, and the planted fault in `tests/faults/` |
-| `tools/` | the gm/ID sweep (`gmid.py`) and the per-bench CPU timer (`bench_cpu.sh`) |
-| `doc/` | the design review of the plan and the design notes |
+| `tests/` | tests of the measurement, trim and finger-merge code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tools/` | the gm/ID sweep (`gmid.py`), the per-bench CPU timer (`bench_cpu.sh`) and the layout picture (`layout_png.py`) |
+| `doc/` | the design review, the design notes and the layout picture |
 
 ## Production trim
 
