@@ -74,3 +74,50 @@ def test_command_fails_on_a_missing_file(tmp_path):
     assert extracted.main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")]) == 1
     assert extracted.main([str(CASES / "extracted_fingers.spice"), str(tmp_path / "out.spice")]) == 0
     assert "ng=3" in (tmp_path / "out.spice").read_text()
+
+
+# Fingers split by the schematic's instances
+
+def test_schematic_instances_flatten_with_signoff_names():
+    found = extracted.schematic_instances(CASES / "schematic_units.spice", "top")
+    assert found[("sg13_lv_nmos", 130.0, "A", "VSS", "VSS", "Y")] == [2, 2]
+    assert found[("sg13_lv_nmos", 130.0, "A", "VSS", "VSS", "net")] == [2, 2]
+    assert found[("sg13_lv_nmos", 130.0, "A", "VSS", "VSS", "xp_mid")] == [1]
+    assert found[("sg13_lv_nmos", 130.0, "A", "VSS", "VSS", "xq_mid")] == [1]
+
+
+def test_fingers_split_into_the_schematic_instances():
+    instances = extracted.schematic_instances(CASES / "schematic_units.spice", "top")
+    text, count = extracted.merge_fingers((CASES / "extracted_units.spice").read_text(), instances)
+    found = devices(text)
+    assert count == 6
+    on_y = [params for nodes, params in found.values() if "Y" in nodes]
+    assert [params["ng"] for params in on_y] == [2, 2]
+    assert all(params["w"] == pytest.approx(8e-6) for params in on_y)
+
+    # areas follow their own fingers, turned round where drain and source are swapped:
+    # the VSS side comes first and sums 1 + 2 and 1 + 3 pF, the Y side 1 + 1 each
+    assert sorted(params["ad"] for params in on_y) == pytest.approx([3e-12, 4e-12])
+    assert [params["as"] for params in on_y] == pytest.approx([2e-12, 2e-12])
+
+    # without the schematic the four parallel fingers become one device
+    text, count = extracted.merge_fingers((CASES / "extracted_units.spice").read_text())
+    assert count == 4
+
+
+def test_fingers_that_do_not_split_as_the_schematic_fail():
+    instances = {("sg13_lv_nmos", 130.0, "A", "VSS", "VSS", "Y"): [3, 2]}
+    with pytest.raises(MeasureError):
+        extracted.merge_fingers((CASES / "extracted_units.spice").read_text(), instances)
+
+
+@pytest.mark.parametrize("top", ["missing", "pair"])
+def test_schematic_of_another_cell_or_broken_ports_fails(tmp_path, top):
+    if top == "missing":
+        with pytest.raises(MeasureError):
+            extracted.schematic_instances(CASES / "schematic_units.spice", top)
+        return
+    bad = tmp_path / "bad.spice"
+    bad.write_text((CASES / "schematic_units.spice").read_text().replace("XQ A NET VSS pair", "XQ A NET pair"))
+    with pytest.raises(MeasureError):
+        extracted.schematic_instances(bad, "top")
