@@ -69,7 +69,7 @@ fault (one LO buffer wired on to the other channel's switches) failed LVS. Magic
 every finger as a device of its own, which the kit's model gives the gate fringe of a
 whole device, so `make layout` merges the fingers of each schematic instance and both
 configurations simulate that netlist (design notes). The extracted wiring against the
-schematic's estimates of the first cut:
+schematic's estimates of the first cut, read from `build/extracted/rf_core.spice` as `make layout` writes it:
 
 | Net | Estimate | Extracted |
 |---|---|---|
