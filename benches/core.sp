@@ -1,8 +1,8 @@
 Seaquad RF core conversion into the baseband coupling, 4.488 GHz
 
 * the blocks around the core stay schematic, and the core's outputs are probed
-.param code=8 flo=4.488e9 frf=4.588e9 prf=-30
-.param arf='2*sqrt(2*50*1e-3*pwr(10, prf/10))'
+.include benches/stimulus.inc
+.param code=code_untrimmed flo=4.488e9 frf='flo+ftone'
 .include circuits/bias_gen.spice
 .include circuits/bb_coupling.spice
 .include circuits/sf_buffer.spice

@@ -1,12 +1,10 @@
 Seaquad trim DAC: conversion gain at each of the 16 codes
 
-* Each code starts from its own operating point with EN high, 3.96 GHz LO, RF -30 dBm
-* at LO + 100 MHz; the post takes the tone over the last baseband period, with the LO and
-* RF feedthrough fitted out. VBIAS is still settling from the LO's start at code 0, so the
-* window begins at 10 ns; the span and the largest step read within 0.03 dB of a window
-* of two periods from 10 ns.
-.param code=0 flo=3.96e9 frf=4.06e9 prf=-30
-.param arf='2*sqrt(2*50*1e-3*pwr(10, prf/10))'
+* Each code starts from its own operating point. The post reads the tone over the last
+* baseband period with the LO and RF feedthrough fitted out, because VBIAS is still
+* settling from the LO's start at code 0 before 10 ns.
+.include benches/stimulus.inc
+.param code=0 flo=flo_test frf='flo+ftone'
 .include circuits/seaquad.spice
 .include benches/board.inc
 Vrf rfs 0 dc 0 sin(0 {arf} {frf})

@@ -4,7 +4,8 @@ Seaquad quiescent baseband pin voltage
 * which the trim search finds on the ss models
 * The pins sit at VCM less a follower's gate-source voltage whatever the LO does, because
 * the coupling capacitors block the mixer's own level.
-.param code=5 flo=3.96e9
+.include benches/stimulus.inc
+.param code=5 flo=flo_test
 .include circuits/seaquad.spice
 .include benches/board.inc
 Vrf rfs 0 dc 0

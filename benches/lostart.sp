@@ -1,7 +1,8 @@
 Seaquad LO buffer start-up from EN, 4.488 GHz LO
 
 * EN rises at 5 ns (10 to 90 % in 0.1 ns); the four switch-gate nets are saved
-.param code=8 flo=4.488e9
+.include benches/stimulus.inc
+.param code=code_untrimmed flo=4.488e9
 .include circuits/seaquad.spice
 .include benches/board.inc
 Vrf rfs 0 dc 0

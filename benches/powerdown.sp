@@ -1,16 +1,16 @@
 Seaquad power-down current with the LO running
 
 * settled active at code 15, then EN low at 10 ns
-.param code=15 flo=4.488e9 frf=4.588e9 prf=-30
-.param arf='2*sqrt(2*50*1e-3*pwr(10, prf/10))'
+.include benches/stimulus.inc
+.param code=15 flo=4.488e9 frf='flo+ftone'
 .include circuits/seaquad.spice
 .include benches/board.inc
 Vrf rfs 0 dc 0 sin(0 {arf} {frf})
 Ven ens 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 
 .control
-* The supply current still falls slowly after 40 ns, so the window at 100 ns reads about 10 %
-* above the one at 200 ns (2.49 against 2.25 uA at fast_hot).
+* The supply current still falls slowly after 40 ns, so the window at 100 ns reads a
+* little high.
 save i(vdd) v(bbip) v(bbin) v(bbqp) v(bbqn)
 tran 2p 120n 0 10p
 meas tran supply avg i(vdd) from=100n to=120n

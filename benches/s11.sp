@@ -1,15 +1,14 @@
 Seaquad input match, LO at each band centre, three tones a band
 
 * tones at -240, +100 and +240 MHz from the LO, off the LO leakage
-* the largest step keeps 32 points a period of the highest tone of each band
-* The post's 20 ns Hann window from 10 ns puts its first null at 100 MHz, on the LO leakage
-* next to the +100 MHz tone; the worst band read -11.062 dB against -11.065 dB from 20 to 60 ns.
-.param code=8 flo=3.432e9 prf=-30
-.param arf='2*sqrt(2*50*1e-3*pwr(10, prf/10))'
+* The post's 20 ns Hann window puts its first null at 100 MHz, on the LO leakage next to
+* the +100 MHz tone.
+.include benches/stimulus.inc
+.param code=code_untrimmed flo=3.432e9
 .include circuits/seaquad.spice
 .include benches/board.inc
 Vrf1 rfs rf1 dc 0 sin(0 {arf} {flo-240e6})
-Vrf2 rf1 rf2 dc 0 sin(0 {arf} {flo+100e6})
+Vrf2 rf1 rf2 dc 0 sin(0 {arf} {flo+ftone})
 Vrf3 rf2 0 dc 0 sin(0 {arf} {flo+240e6})
 Ven ens 0 {vdd}
 

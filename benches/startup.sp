@@ -16,33 +16,15 @@ Vens ens 0 pwl(0 0 {max(tfull1,ven1*tr/vdd)} 0 {max(tfull1,ven1*tr/vdd)+0.1n} {v
 + {max(tfull2,ven2*tr/vdd)} {vdd*min(max(tfull2,ven2*tr/vdd)/tr,1)} {max(tfull2,ven2*tr/vdd)+0.1n} {vdd*min(max(tfull2,ven2*tr/vdd)/tr,1)*(1-dip)}
 + {max(tfull3,ven3*tr/vdd)} {vdd*min(max(tfull3,ven3*tr/vdd)/tr,1)*(1-dip)} {max(tfull3,ven3*tr/vdd)+0.1n} {vdd*min(max(tfull3,ven3*tr/vdd)/tr,1)}
 + {max(tr,max(tfull3,ven3*tr/vdd))+1n} {vdd})
-Ren ens en 100
 
-* RF port and held LO
-Rrf 0 rfp 50
-Lcoil rfp rfl 3.2n
-Rcoil rfl rfpin {2*3.14159265*3.96e9*3.2n/10}
-Rlo0 0 lo0 50
-Rlo90 0 lo90 50
-Rlo180 0 lo180 50
-Rlo270 0 lo270 50
+* RF source and LO held at rest
+Vrf rfs 0 0
+Vlo0 lo0s 0 0
+Vlo90 lo90s 0 0
+Vlo180 lo180s 0 0
+Vlo270 lo270s 0 0
 
-* trim bits low through their drivers
-Rt0 0 t0 100
-Rt1 0 t1 100
-Rt2 0 t2 100
-Rt3 0 t3 100
-
-* baseband pin loads
-Rbip bbip 0 10k
-Rbin bbin 0 10k
-Rbqp bbqp 0 10k
-Rbqn bbqn 0 10k
-Cbip bbip 0 1p
-Cbin bbin 0 1p
-Cbqp bbqp 0 1p
-Cbqn bbqn 0 1p
-
+.include benches/fixture.inc
 Xdut vdd 0 en t0 t1 t2 t3 rfpin lo0 lo90 lo180 lo270 bbip bbin bbqp bbqn seaquad
 
 .control

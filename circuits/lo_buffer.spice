@@ -6,24 +6,22 @@
 XMENP ENB ENL VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMENN ENB ENL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* header and local rail decoupling
-* 40 um keeps the rail within 30 mV at slow_hot and leaks 0.15 uA at fast_hot
+* header and rail decoupling
+* 40u holds the rail within 30 mV at slow_hot
 XMHD RAIL ENB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=13
 XCRAIL RAIL VSS cap_cmim w=26u l=26u
 
 * input coupling
-* 0.38 pF against about 40 fF of first-stage input passes 90 % of the LO
+* 0.38 pF against about 40 fF of gate passes 90 % of the LO
 XCIN IN GATE cap_cmim w=16u l=16u
 
 * self-biased first stage
-* PMOS at 2.5 times the NMOS puts the trip point near mid-rail at tt and ss; at 20u/8u it
-* drives the output stage with edges of 40 ps rather than 45 ps at the switch gate (ss)
+* PMOS at 2.5 times the NMOS puts the trip point near mid-rail
 XRFB FIRST GATE VSS rppd w=0.5u l=20u b=0
 XM1P FIRST GATE RAIL VDD sg13_lv_pmos w=20u l=0.13u ng=10
 XM1N FIRST GATE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * output driver
-* one switch gate and its wire (about 50 fF); a third stage lost full swing at slow_hot
 XM2P OUT FIRST RAIL VDD sg13_lv_pmos w=25u l=0.13u ng=13
 XM2N OUT FIRST VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5
 

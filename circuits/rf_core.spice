@@ -6,10 +6,10 @@
 .subckt rf_core RF VBIAS LO0 LO90 LO180 LO270 ENL IP IN QP QN VDD VSS
 
 * DC block
-* 2 pF keeps the VBIAS recharge short at every wake and still matches with a 3.0 nH coil
+* 2 pF recharges VBIAS quickly at each wake and matches with a 3.0 nH coil
 XCBLK RF RFG cap_cmim w=36.5u l=36.5u
 
-* mixer cores, mirrored about the RF feed
+* mixer cores
 XMI RFG VBIAS LOIP LOIN IP IN VDD VSS mixer_core
 XMQ RFG VBIAS LOQP LOQN QP QN VDD VSS mixer_core
 

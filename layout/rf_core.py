@@ -13,7 +13,7 @@ TEXT_OF = {layer: (layer[0], 25) for layer in (METAL1, METAL2, METAL3, METAL4, M
 VIA_LAYER_NAME = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4",
                   METAL5: "Metal5", TOPMETAL1: "TopMetal1", GATPOLY: "GatPoly"}
 
-# mixer core devices, um (circuits/mixer_core.spice)
+# mixer core devices, um (circuits/mixer_core.spice and mixer_load.spice)
 FINGER_W = 4.0
 GATE_L = 0.13
 TRANS_FINGERS = 8          # each transconductor, in units of TRANS_UNIT_FINGERS

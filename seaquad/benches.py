@@ -41,12 +41,12 @@ def en_high():
     return "Ven ens 0 {vdd}"
 
 
-def control(stop, saves, extra=""):
+def control(stop, saves, extra="", tran=TRAN):
     """Save, run and write the named expressions to out.txt."""
     lets = [f"let out{index} = {expression}" for index, expression in enumerate(saves)]
     names = " ".join(f"out{index}" for index in range(len(saves)))
     nodes = sorted({node for expression in saves for node in _nodes(expression)})
-    return "\n".join([f"save {' '.join(nodes)} v(xdut.vbias)", TRAN.format(stop=f"{stop:.9g}"), *lets,
+    return "\n".join([f"save {' '.join(nodes)} v(xdut.vbias)", tran.format(stop=f"{stop:.9g}"), *lets,
                       f"wrdata out.txt {names}", "let vbias0 = v(xdut.vbias)[0]",
                       "echo \"bias at start $&vbias0\"", extra])
 
@@ -88,12 +88,12 @@ def check_bias(folder):
     raise MeasureError("no VBIAS sample in the log")
 
 
-def converted(corner, name, code, lo_hz, vdd=None, temp=None, extra_saves=(), stop=RUN_S):
+def converted(corner, name, code, lo_hz, vdd=None, temp=None, extra_saves=(), stop=RUN_S, tran=TRAN):
     """Gains of I and Q in dB, and the data, from one run from the operating point."""
     params = {"code": code, "flo": lo_hz}
     saves = OUTPUTS + tuple(extra_saves)
     folder = simulate(corner, name, params, rf_tone(RF_DBM, lo_hz + TONE_HZ) + "\n" + en_high(),
-                      control(stop, saves), vdd=vdd, temp=temp)
+                      control(stop, saves, tran=tran), vdd=vdd, temp=temp)
     check_bias(folder)
     gains, data = tone_gains(folder, RF_DBM, SETTLE_S, stop, len(saves), lo_hz=lo_hz)
     print(f"{name}: code {code}, LO {lo_hz / 1e9:.3f} GHz, I {gains[0]:.3f} dB, Q {gains[1]:.3f} dB", flush=True)

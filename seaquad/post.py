@@ -7,11 +7,10 @@ from pathlib import Path
 
 from seaquad import measure
 from seaquad.measure import MeasureError
-from seaquad.benches import detrended_tone, path_gains
+from seaquad.benches import detrended_tone
+from seaquad.run import BANDS_HZ, RF_DBM, TONE_HZ, TRIM_LO_HZ
 
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
-S11_BANDS_HZ = (3.432e9, 3.96e9, 4.488e9)
+S11_BANDS_HZ = BANDS_HZ
 S11_OFFSETS_HZ = (-240e6, 100e6, 240e6)
 
 
@@ -53,32 +52,6 @@ def s11(arguments):
             figures.append(figure)
     measure.print_figure("s11_db", measure.worst(figures, "max"))
 
-
-def noise(arguments):
-    """DSB noise figure from the baseband noise density and the conversion gain, an estimate."""
-    folder = run_folder()
-    density = _noise_density(folder / "noise.txt")
-    data = measure.read_wrdata(folder / "gain.txt", 2)
-    t = data[0]
-    gain_db = path_gains(t, data[1:2], arguments.prf, arguments.start, t[-1], arguments.tone)[0]
-
-    # both sidebands carry the 50 ohm source noise to the output
-    source = 2 * (10 ** (gain_db / 20) / 2) ** 2 * 4 * BOLTZMANN * T0 * 50
-    figure = 10 * math.log10(1 + density ** 2 / source)
-    print(f"noise: estimate from .noise at the stopped-LO operating point, gain {gain_db:.2f} dB, "
-          f"output {density * 1e9:.2f} nV/rtHz")
-    measure.print_figure("nf_dsb_db", figure)
-
-
-def _noise_density(path):
-    try:
-        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"noise: {error}") from None
-    values = [row[1] for row in rows if len(row) == 2 and measure._is_number(row[1])]
-    if len(values) != 1 or not math.isfinite(float(values[0])) or float(values[0]) <= 0:
-        raise MeasureError(f"noise: expected one positive noise density in {path.name}")
-    return float(values[0])
 
 # start-up cases, as driven by benches/startup.sp
 START_FIRST_S = 20e-9
@@ -272,16 +245,21 @@ def dac_figures(gains):
     return spans, largest, smallest
 
 
-def main():
+def argument_parser():
     parser = argparse.ArgumentParser(prog="python3 -m seaquad.post")
-    parser.add_argument("bench", choices=("convert", "s11", "noise", "startup", "lostart", "dac"))
-    parser.add_argument("--tone", type=float, default=100e6)
-    parser.add_argument("--prf", type=float, default=-30.0)
+    parser.add_argument("bench", choices=("convert", "s11", "startup", "lostart", "dac"))
+    parser.add_argument("--tone", type=float, default=TONE_HZ)
+    parser.add_argument("--prf", type=float, default=RF_DBM)
     parser.add_argument("--start", type=float, default=20e-9)
-    parser.add_argument("--lo", type=float, help="LO frequency whose feedthrough the tone fit takes out")
-    arguments = parser.parse_args()
+    parser.add_argument("--lo", type=float, default=TRIM_LO_HZ,
+                        help="LO frequency whose feedthrough the tone fit takes out")
+    return parser
+
+
+def main():
+    arguments = argument_parser().parse_args()
     try:
-        {"convert": convert, "s11": s11, "noise": noise, "startup": startup,
+        {"convert": convert, "s11": s11, "startup": startup,
          "lostart": lostart, "dac": dac}[arguments.bench](arguments)
     except MeasureError as error:
         sys.exit(f"{arguments.bench}: {error}")

@@ -10,13 +10,41 @@ ROOT = Path(__file__).resolve().parents[1]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
+STIMULUS = ROOT / "benches/stimulus.inc"
+
+
+def read_params(path, names):
+    """Numeric values of the named .param entries of a deck or include file."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path} can't be read ({error})") from None
+    found = {}
+    for line in text.splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
+            if name in names:
+                if name in found:
+                    raise MeasureError(f"{path}: {name} is set twice")
+                try:
+                    found[name] = float(value)
+                except ValueError:
+                    raise MeasureError(f"{path}: {name}={value} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no .param {', '.join(missing)}")
+    return found
+
+
 # tester stimulus
-TRIM_LO_HZ = 3.96e9
-TONE_HZ = 100e6
-RF_DBM = -30.0
+_STIMULUS = read_params(STIMULUS, ("flo_test", "ftone", "prf", "code_untrimmed"))
+TRIM_LO_HZ = _STIMULUS["flo_test"]
+TONE_HZ = _STIMULUS["ftone"]
+RF_DBM = _STIMULUS["prf"]
+UNTRIMMED_CODE = int(_STIMULUS["code_untrimmed"])
 # 0.1 dB over the 5 dB window centre, since 4.488 GHz converts about 0.3 dB under 3.96 GHz
 TARGET_DB = 5.1
-UNTRIMMED_CODE = 8
 BANDS_HZ = (3.432e9, 3.96e9, 4.488e9)
 
 # settled window of a run from the operating point
@@ -58,35 +86,41 @@ class Corner:
         return text
 
 
-def write_spiceinit(folder):
+def write_spiceinit(folder, osdi=()):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set wr_vecnames"]
     lines += [f"osdi {PDK}/osdi/{name}.osdi" for name in OSDI]
+    lines += [f"osdi {path}" for path in osdi]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def simulate(corner, name, params, sources, control, vdd=None, temp=None):
-    """Write one deck of the whole macro on its board, run it, and return its folder."""
+def run_folder(corner, name, osdi=()):
     corner.count += 1
     folder = corner.folder / f"{corner.count:02d}_{name}"
     folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
+    write_spiceinit(folder, osdi)
+    return folder
+
+
+def simulate(corner, name, params, sources, control, vdd=None, temp=None, macro=None, osdi=()):
+    """Write one deck of the whole macro on its board, run it, and return its folder.
+
+    macro replaces circuits/seaquad.spice by another file that defines the subcircuit seaquad.
+    """
+    folder = run_folder(corner, name, osdi)
     param_lines = "\n".join(f".param {key}={value:.9g}" for key, value in params.items())
-    deck = "\n".join([
-        f"* {name} at {corner.name}",
-        corner.header_at(vdd, temp),
-        ".option method=gear",
-        f".include {corner.netlist}",
-        f".include {ROOT}/circuits/seaquad.spice",
-        param_lines,
-        f".include {ROOT}/benches/board.inc",
-        sources,
-        ".control",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ])
-    (folder / "run.sp").write_text(deck)
+    body = [f".include {corner.netlist}", f".include {macro or ROOT / 'circuits/seaquad.spice'}", param_lines,
+            f".include {ROOT}/benches/board.inc", sources]
+    (folder / "run.sp").write_text(deck_text(f"{name} at {corner.name}", corner.header_at(vdd, temp), body, control))
+    return ngspice(folder, name)
+
+
+def deck_text(title, header, body, control):
+    """A deck of the corner's header, the body lines and a control block."""
+    return "\n".join([f"* {title}", header, ".option method=gear", *body, ".control", control, ".endc", ".end", ""])
+
+
+def ngspice(folder, name):
+    """Run folder/run.sp and fail on any error in its log."""
     print(f"{name}: running ngspice in {folder.name}", flush=True)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
