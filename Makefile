@@ -9,9 +9,9 @@ BENCHES := convert gain trim p1db s11 wake powerdown baseband dac startup lostar
 
 GDS := build/gds/rf_core.gds
 EXTRACTED := build/extracted/rf_core_fingers.spice
-LAYOUT_PNG := doc/rf_core_layout.png
+OSDI := build/model/seaquad.osdi
 
-.PHONY: all deps gmid test layout gds layout-png signoff check convert pending crossings clean core $(BENCHES)
+.PHONY: all deps gmid test layout gds signoff check convert pending crossings clean core datasheet model model-bench $(BENCHES)
 
 all: check
 
@@ -19,7 +19,7 @@ all: check
 deps: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --no-cache-dir numpy pytest klayout psutil
+	$(VENV)/bin/python -m pip install --quiet --no-cache-dir numpy pytest klayout psutil matplotlib
 	touch $@
 
 # build the gm/ID tables from ngspice sweeps
@@ -36,14 +36,23 @@ $(GDS): $(VENV)/.done layout/rf_core.py layout/lo_buffer.py
 	$(VENV)/bin/python layout/rf_core.py rf_core $@
 
 layout: $(EXTRACTED)
-$(EXTRACTED): $(GDS) circuits/rf_core.spice circuits/mixer_core.spice circuits/lo_buffer.spice layout/extract.toml
+$(EXTRACTED): $(GDS) circuits/rf_core.spice circuits/mixer_core.spice circuits/mixer_load.spice circuits/lo_buffer.spice layout/extract.toml
 	signoff extract layout/extract.toml rf_core
 	$(VENV)/bin/python -m seaquad.extracted build/extracted/rf_core.spice $@ \
 	  --schematic circuits/rf_core.spice --top rf_core
 
-# picture of the drawn core for the docs
-layout-png: $(GDS)
-	$(VENV)/bin/python tools/layout_png.py $(GDS) $(LAYOUT_PNG) 480
+# compile the behavioural model for ngspice
+model: $(OSDI)
+$(OSDI): model/seaquad.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# datasheet blocks, its plots and the README's results table from the run in the clone RUN
+# (RUN_BY names the command that made the run)
+RUN ?= .
+RUN_BY ?= .ci/run
+datasheet: deps
+	$(VENV)/bin/python tools/datasheet.py $(RUN) --command "$(RUN_BY)"
 
 # sign off every configuration
 signoff: deps
@@ -56,7 +65,7 @@ pending:
 	@echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 
 # the open items are printed whatever the verdict
-check: gmid test layout
+check: gmid test layout model
 	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -66,8 +75,12 @@ crossings: deps layout
 	signoff run $(if $(JOBS),-j $(JOBS)) crossings/crossings.toml
 
 # one bench at one corner, for example make gain CORNER=slow_cold
-$(BENCHES): deps layout
+$(BENCHES): deps layout model
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the model bench, whose name the compile target already takes
+model-bench: deps layout model
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # the core's own row, on the drawn core alone
 core: deps layout

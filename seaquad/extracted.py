@@ -38,6 +38,23 @@ def _mos(words, line_number):
     return words[0], words[1], words[2], words[3], words[4], words[5], params
 
 
+def cell_lines(text, cell):
+    """Lines of one subcircuit of a netlist's text, continuations joined."""
+    lines = []
+    inside = False
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            inside = True
+        elif inside and words[0].lower() == ".ends":
+            return lines
+        elif inside:
+            lines.append(line)
+    raise MeasureError(f"no subcircuit {cell} in the netlist")
+
+
 def schematic_instances(path, top):
     """ng of every transistor of the flattened schematic, grouped like the extracted fingers.
 
