@@ -547,6 +547,112 @@ instance a drawn unit the extracted core meets the row (``signoff sim
 signoff/seaquad.toml dac --corner tt``, 20 samples). The phase is printed now because
 an I/Q phase trim is planned.
 
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so
+the row nf (``noise.nf_dsb_db``) is an estimate from ``.noise`` with the LO frozen. The
+noise bench is a command bench (``python3 -m seaquad.noise``) that makes two runs at
+each corner, both on the extracted core:
+
+1. A conversion run like the convert bench's: code 8, LO 3.96 GHz, RF -30 dBm at
+   LO + 100 MHz, 30 ns from the operating point, measured over 10 to 30 ns. It gives
+   the conversion gain G of I and Q.
+2. A frozen run on a copy of the netlist. Because the LO buffers are AC coupled, a DC
+   level at the LO pins can't hold the switches, so the copy adds two resistors inside
+   rf_core at each buffer's input gate net (``xbip_gate``, ``xbin_gate``, ``xbqp_gate``,
+   ``xbqn_gate``), one to VDD and one to VSS. For each quarter of the LO cycle (I+ Q+,
+   I+ Q-, I- Q-, I- Q+) the run sets one of each pair to 100 ohm and the other to
+   1 Tohm, so that the buffers drive every switch gate to a rail, as the LO does at its
+   crest and trough. The resistors are noiseless (``noisy=0``) because they stand for
+   the LO drive. In each quarter the run checks that every switch gate lies within 10 %
+   of VDD of its rail, then takes ``.noise`` with the contribution of every device at
+   each baseband output at 100 MHz and at RFG at LO + 100 MHz and LO - 100 MHz.
+
+The bench stops if one of the gate nets is missing from rf_core, so it can't run with
+``--schematic``. It also stops if the header selects KLU, with which ``.noise`` reads
+wrong. The product netlist is never changed.
+
+The noise sources fall in two groups.
+
+- Sources after the gate belong to one branch: its transconductor units and switch,
+  the loads, the coupling network and the followers. A white noise current ahead of a
+  switch that conducts half the time reaches the output with half its power, summed
+  over all the sidebands that fold onto the baseband. This equals the mean over the
+  frozen quarters, so these sources are averaged over the four runs.
+- Sources at the gate are common to every branch: the board's 50 ohm source and coil
+  loss, Cblk, the gate feed resistors Rg, the RFG top-up capacitors and the bias
+  generator behind VBIAS. The two branches of a pair see them alike, so at the
+  baseband they cancel in the differential output, and only their parts near the LO
+  convert. A frozen quarter passes them straight through at 100 MHz (65 % of the
+  frozen output density at tt), so they are taken from the RFG runs instead.
+
+With densities in V\ :sup:`2`/Hz, k Boltzmann's constant and T the corner's
+temperature, the estimate is formed as follows. S\ :sub:`+` and S\ :sub:`-` are the
+densities at RFG at LO + 100 MHz and LO - 100 MHz, averaged over the quarters.
+
+=============  ============================================================================
+Term           Formed as
+=============  ============================================================================
+a              10\ :sup:`G/20` / 2, from the source EMF to the output (G is over half the EMF)
+N_after        mean over the quarters of the output density of the sources after the gate
+C\ :sup:`2`    4 k T 50 a\ :sup:`2` / S\ :sub:`+` (source), from RFG to the output, converted
+N_gate         C\ :sup:`2` times the sum over the sources at the gate of (S\ :sub:`+` + S\ :sub:`-`)
+N_src          C\ :sup:`2` (S\ :sub:`+` + S\ :sub:`-`) of the source alone
+N_0            N_src 290 K / T, the source's part at 290 K
+F              1 + (N_after + N_gate - N_src) / N_0
+=============  ============================================================================
+
+The figure is 10 log F for I and for Q, and the bench prints the worse. The
+conversion from RFG to the output is taken as the same at both sidebands, and the
+source's noise converted at the third and higher LO harmonics is left out. The noise
+of the LO buffers, which reaches the output as jitter of the switch edges, is not in
+the estimate either.
+
+Three scratch runs at tt on the extracted core check the frozen model against the
+running LO (code 8, 3.96 GHz).
+
+- **Input network.** The frozen ``.noise`` puts 0.797 of the source EMF on RFG at
+  4.06 GHz, and the conversion run 0.787 with the LO running (0.1 dB).
+- **Commutation.** A 10 uA current tone at the drain of one I+ transconductor unit
+  was converted with the LO running, at 100 MHz and at n times 3.96 GHz plus and
+  minus 100 MHz for n up to 3, one 30 ns run each, less a run without the tone. The
+  squared transfers to the I output at 100 MHz add up to 73 800 ohm\ :sup:`2`, and
+  the mean over the four frozen quarters is 72 840 ohm\ :sup:`2` (0.06 dB). The
+  harmonics above the third carry about 5 % more for an ideal square wave.
+- **Gate noise at the baseband.** A 100 MHz current into VBIAS reaches the I output
+  through 598 ohm in every frozen quarter, and through 19 ohm with the LO running.
+  At 11.98 GHz, 0.27 of the source EMF reaches RFG, so the third harmonic adds well
+  under 0.1 dB.
+
+The bench gives the figures below (``signoff sim signoff/seaquad.toml noise --corner
+C --samples 0`` on commit d2b82dc, extracted core). The densities are those of I at
+the output at 100 MHz, and Q agrees within 0.02 dB. The largest part after the gate
+is the transconductor units of the conducting branch and the two 525 ohm loads, at
+tt 42 % and 36 % of it, and the followers give 20 %. At the gate, the source gives
+about half of the RFG density and the two Rg resistors 42 %, as expected of the
+150 ohm shunt of the input match.
+
+==========  ======  =========  =========  ======  ======
+Corner      G, dB   N_after    N_gate     N_src   NF, dB
+==========  ======  =========  =========  ======  ======
+tt          6.00    5.38       1.80       1.28    13.08
+slow_cold   6.19    4.90       1.60       1.15    12.11
+slow_hot    5.87    5.98       1.91       1.38    14.06
+fast_hot    5.18    5.68       1.81       1.27    14.28
+==========  ======  =========  =========  ======  ======
+
+The densities are in nV/rtHz. The row is met at every corner, by 0.7 dB at fast_hot,
+where the gain is lowest. The bench takes 18 s of CPU at tt, 12 of them in the
+conversion run.
+
+- **LO stopped.** The first noise bench took ``.noise`` at the operating point with
+  the LO stopped. There every buffer output sits at its trip point, so both switches
+  of each pair are half on and the buffers run at their highest gain. It read 40.0,
+  43.4, 45.8 and 32.5 dB at tt, slow_cold, slow_hot and fast_hot (CI run of commit
+  f1a11bb), which is not a mixer's noise figure. It is replaced by the frozen
+  estimate above.
+
 Crossings
 ---------
 
@@ -678,7 +784,7 @@ startup     24         21         4     1.4
 lostart     27         22         4     1.5
 baseband    1          1          4     0.1
 headroom               2          12    0.4
-Total       208 min               114 min
+Total       208 min                        114 min
 ==========  =========  =========  ====  ==================
 
 With the corners that makes about 124 core-minutes, against a target of 75, and
@@ -779,3 +885,203 @@ the whole core, and with ``signoff sim signoff/seaquad.toml convert --corner tt`
   0.218 dB this way, against 7.834, 1.342 and 0.250 dB over two periods from 10 ns
   without the fit, and 7.804, 1.334 and 0.217 dB over one period without it, where code 0
   read 0.06 dB higher than with it. The trim probes only choose the code.
+
+Reasons moved out of the netlists
+---------------------------------
+
+The netlists keep beside a device only what it does and why. The history behind some
+sizes, which stood in their comments until now, is kept here.
+
+- **Switch density.** The switches run at 17 uA/um (gm/ID 11.5) at 0.4 mA. Their lower
+  1/gm refills the drain node sooner after each LO edge, which flattens the gain over
+  the bands, and their 4 um fingers match the transconductor's for the layout.
+- **Load value.** 525 ohm is low enough that every process corner trims to code 5 to
+  7, where the transconductor current keeps the band tilt small.
+- **RFG top-up.** 28 fF a core, with the four gates and the drawn RFG wiring (about
+  40 fF), brings the node to about 0.33 pF on the ss models.
+- **LO buffer.** The 40u header leaks 0.15 uA at fast_hot. At 20u/8u the first stage
+  drives the output stage with switch-gate edges of 40 ps rather than 45 ps (ss), and a
+  third stage lost full swing at slow_hot.
+- **Wake switches.** With 4u PMOS wake switches the follower gates took 60 ns to reach
+  VCM at slow_cold; with 16u they follow it within a few nanoseconds (a scratch run of
+  the startup deck).
+- **Follower density.** The 60u followers at 8 uA/um take 20 mV off the gate-source
+  voltage at slow_cold, which VCM needs.
+- **Bias generator.** M2's drain sat on VP and followed VDD, and its DIBL cost 7 % of
+  the current from 1.2 to 1.08 V, so a cascode now holds it near Y less a gate-source
+  voltage. MC1's gate-source voltage falls 0.22 mV/K (0.353 V at -40 C, 0.325 V at
+  85 C, tt). VND carried 20 uA at first, and VCM then started 15 ns after EN at
+  slow_cold. In the DAC, the conversion gain goes as about I^0.8 at code 0 and I^0.6 at
+  code 15, and on the drawn core the drain nodes cost gain at code 0 too, so an LSB of
+  2/15 of the offset keeps the first step under 1 dB and the span over 6.4 dB at every
+  corner. With one 1u unit and a 4u replica finger the first step spread to 1.2 dB in
+  20 samples, and 2u fingers carried 8 % more than two 1u fingers and moved the
+  untrimmed gain 0.3 dB. The replica's 16u series switch drops 0.12 V (tt), and a
+  quarter of that width dropped 0.25 V and squeezed the DAC mirror at 1.08 V. A 3.5u
+  VSF reference gave 0.56 mA in the sinks instead of 0.48 mA. The VCM boost on VPC
+  (384u) slowed VSF and VCM past 40 ns, so it has a mirror of its own, with the main
+  mirror's L and density; at L = 0.2 um its copy sat 50 mV under VCM.
+- **LO phases on the board.** Started with phase offsets, LO90 and LO270 began at
+  -0.63 and +0.63 V, which left the Q pair's coupling capacitors unbalanced with a
+  differential drift that took 100 ns to decay. Each phase now starts at its own zero
+  crossing.
+
+Benches built from one board
+----------------------------
+
+- **Stale copies of the board.** The startup deck built its own RF port with a 3.2 nH
+  coil after the board had gone to 3.0 nH, and the baseband deck drove the coupling
+  network through a 4.4 um load resistor after the mixer load had gone to 3.75 um. The
+  tester stimulus stood in four decks, the configuration and the Python benches. The
+  stimulus is now ``benches/stimulus.inc``, which the Python benches read too, the
+  board is ``benches/board.inc`` (sources) over ``benches/fixture.inc`` (ports, drivers
+  and pin loads), and the mixer load is a subcircuit of its own that the mixer core and
+  the baseband deck both instantiate. LVS of the drawn core still matches, and the
+  merged extracted netlist is unchanged. At tt, ``signoff sim`` gives bias_startup
+  30.44 ns (30.48 ns before, with the 3.2 nH coil) and hp_corner 1.672 MHz (1.668 MHz
+  before, with the 4.4 um load), and convert, lostart and headroom read as before.
+- **Measurement windows.** In the s11 deck the worst band read -11.062 dB over the 20 ns
+  window from 10 ns against -11.065 dB from 20 to 60 ns. In the powerdown deck the
+  window at 100 ns reads about 10 % above one at 200 ns (2.49 against 2.25 uA at
+  fast_hot). In the dac deck the span and the largest step read within 0.03 dB of a
+  window of two periods from 10 ns.
+
+Behavioural model
+-----------------
+
+``model/seaquad.va`` is a continuous-time Verilog-A view of the macro with the ports of
+``.subckt seaquad``. ``make model`` compiles it with OpenVAF into
+``build/model/seaquad.osdi``, and a deck uses it through a wrapper ``.subckt seaquad``
+that holds one instance ``Nmodel`` of ``.model seaquad_model seaquad``. Its equations
+follow the signal path:
+
+==================  ==================================================================
+Part                Equation
+==================  ==================================================================
+RF input            pin capacitance and conductance, Cblk, and a conductance and
+                    capacitance at RFG to the gate bias
+Transconductor      i = I + gm v + g2 v^2 + g3 v^3 a branch, v = V(RFG) less the gate
+                    bias, held smoothly above zero
+Bias                EN and the trim bits are read against half the supply; the branch
+                    current is I_offset + I_step code and gm scales as that current to
+                    the power gm_exponent
+Commutation         each branch passes s i, s = 0.5 (1 + tanh((LO+ - LO-) / w)), the
+                    other branch of the pair 1 - s
+Load and filter     r_load to VDD and c_load to VSS at each mixer output
+Coupling            series c_couple, r_couple to VCM and c_gate at each follower gate
+Follower            Thevenin source a_follower (V(gate) - VCM) about the pin level, with
+                    r_follower and c_pin
+LO pins             a series resistance and capacitance to VSS, so that the board's
+                    50 ohm sources see the buffers' inputs
+==================  ==================================================================
+
+The model bench (``signoff sim signoff/seaquad.toml model --corner C``, or ``make
+model-bench CORNER=C``) takes every parameter from simulations of the blocks at the
+corner, at the untrimmed code 8 with the tester LO (3.96 GHz) and RF (-30 dBm at
+LO + 100 MHz). It then converts on the board with the model and with the transistors
+(``seaquad.benches.converted``), both with the benches' own simulator settings, and runs
+a two-tone test on the model alone. The block simulations are these:
+
+- the kit's rppd, rhigh and cap_cmim of the load, the coupling resistor and Cblk alone,
+  for r_load, r_couple, c_couple and c_blk, with the sizes read from the netlists;
+- the bias generator's operating point at every code, for the gate bias against code;
+- the extracted RF core with the bias generator, the board's LO and the RF tone (22 ns),
+  for the admittance at the RF pin and at RFG, the LO pin's admittance, the switch gate
+  and the drain voltage of the I+ branch over an LO period;
+- DC sweeps of the I+ branch's two drawn transconductor units from the extracted
+  netlist: the gate at the drain level that the core run shows while the switch
+  conducts, for I, gm, g2 and g3 from a cubic fitted within 60 mV of the code's VBIAS,
+  and the drain on either side of VBIAS, for gm and the output conductance against
+  drain voltage;
+- a DC sweep of the branch's two drawn switch units over the gate's swing and the drain
+  node's swing, with their drains at the output level of the core run, for the switch's
+  source conductance;
+- an AC run of the macro at its operating point with a current into each drain node at
+  the RF tone, for the node's capacitance;
+- the macro at its operating point with the LO stopped, driven by AC current at the
+  mixer outputs and then at the pins (100 MHz), for c_load, c_gate and the follower.
+
+The commutation width w is the width whose tanh of the differential LO at the pins has
+the fundamental of the branch's share of gm over one LO period. At each moment of the
+core run's LO period, that share is the gm at the drain node's voltage (from the drain
+sweep) times the part of the RF current that the switch takes from the drain node, g_s /
+(g_s + g_ds + j 2 pi f C_d), where g_s is the switch's source conductance at the gate
+and drain-node voltages of that moment, g_ds the transconductor's output conductance and
+C_d the node's capacitance, all per unit. The two-tone run (-20 dBm a tone at LO + 100
+and LO + 120 MHz) reads the products at 80 and 140 MHz with reltol=1e-6, because at the
+default tolerances the products, 40 dB under the tones, moved by 4 dB.
+
+Both conversions read one baseband period (10 to 20 ns) with the LO feedthrough fitted
+out. The model runs with a 1 ps largest step, within 0.002 dB of 0.5 ps, and the
+transistors with 4 ps, within 0.01 dB of 1 ps (scratch reruns of the bench's fast_hot
+decks at 1 to 5 ps). The two-tone run also takes 1 ps. Figures of ``signoff sim
+signoff/seaquad.toml model --corner C`` (model against the extracted core with the
+other blocks as schematics, code 8, 3.96 GHz):
+
+=========  =============  =================  ==========  ==========  ======
+Corner     Model, dB      Transistors, dB    Error, dB   IIP3, dBm   w, V
+=========  =============  =================  ==========  ==========  ======
+tt         5.969, 5.969   6.076, 6.076       0.107       0.58        0.584
+slow_cold  6.014, 6.014   6.269, 6.266       0.254       -0.16       0.643
+slow_hot   5.666, 5.666   5.928, 5.926       0.261       1.91        0.679
+fast_hot   5.267, 5.266   5.260, 5.261       0.007       1.61        0.555
+=========  =============  =================  ==========  ==========  ======
+
+The gains are those of I and Q. The error is the larger magnitude of model less
+transistors, and the IIP3 the lower of I and Q, referred to the available power of each
+tone at the RF port.
+
+The bench costs 41 to 48 s of CPU a corner (``/usr/bin/time`` on ``signoff sim``),
+most of it the transistor conversion and the 22 ns core run. With both conversions
+over 30 ns at a 2 ps step it cost 65 to 75 s, and the clean-clone CI run of commit
+78541fc then took 127 core-minutes.
+
+The attempts at the commutation, each judged by the four corners of the bench:
+
+- **Commutation from the switch gate's edge.** The first bench took w from the 10-90 %
+  edge of the switch gate (22.6 to 41.3 ps) and the slope of the differential LO at
+  its crossing (w = slope x edge / ln 9). The error read 0.31, 0.19, 0.03 and
+  0.68 dB at tt, slow_cold, slow_hot and fast_hot. At fast_hot the gate edges are
+  fast, but the drain swings to 0.69 V and the transconductor's gm follows its drain
+  voltage through the refill, so the gate alone overstates the commutation there.
+- **Commutation from the drain alone.** Taking the fundamental of gm at the drain
+  voltage alone gave 0.15, 0.51, 0.63 and 0.17 dB. At the slow corners the drain stays
+  near 0.4 V, where gm has little left to lose, while the gate edges take 40 ps.
+- **Gate and drain together.** The product of the gate's place and gm at the drain
+  voltage read 0.14, 0.17, 0.08 and 0.33 dB with the benches' 10 ps largest step. With
+  a 2 ps step it read 0.39, 0.10, 0.36 and 0.58 dB, because the 10 ps step damped the
+  model's conversion by 0.3 dB and the transistors' by 0.1 dB or less (scratch reruns of
+  the bench's decks of the CI run of 14f5923: at fast_hot the model read 5.515, 5.837,
+  5.846 and 5.848 dB at 10, 2, 1 and 0.5 ps, the transistors 5.184, 5.266 and 5.268 dB
+  at 10, 2 and 1 ps). The model read high because it passed the whole RF current through
+  a conducting switch. Probes of the fast_hot run at 2 ps put 0.46 dB of the 0.58 dB
+  between RFG and the mixer outputs, with RFG itself within 0.01 dB, and 0.11 dB in the
+  follower. The transistors' mixer outputs also sat 21 mV lower, the charge that
+  refills each drain node once an LO period.
+- **Drain node, times the gate's place.** The part of the RF current that the switch
+  takes from the drain node, multiplied into the product above, read -0.45, -0.87,
+  -0.72 and -0.19 dB (model low). The switch's conductance already holds its gate, so the
+  gate's place counted it twice.
+- **Drain node in place of the gate.** The division alone, with gm at the drain
+  voltage, read 0.12, 0.27, 0.27 and 0.01 dB with both conversions over 30 ns at a 2 ps
+  step, and reads the figures in the table with the steps above.
+
+Other findings of the model bench:
+
+- **Output admittance with the LO stopped.** With the LO stopped, both switches sit
+  half on and the transconductor sits near triode, so the mixer output reads 506 ohm at
+  100 MHz at slow_cold, against 556 ohm and 0.76 pF with the LO running (scratch run of
+  the core deck with a 250 MHz current at IP). The bench takes r_load from the kit's
+  rppd (565 ohm at slow_cold) and only c_load from the AC run.
+- **Pin side of Cblk.** The admittance at the RF pin less what the kit's Cblk carries
+  leaves 8.1 fF and 0.074 mS at the pin (tt). Dropping the conductance raised the model
+  by about 0.1 dB, so the model keeps both.
+- **Replica fault.** With the VBIAS replica drawn as 32u of 8 fingers (the planted fault
+  ``replica_fingers``), VBIAS at code 8 falls from 0.557 to 0.464 V (tt). The model then
+  converts at -2.07 dB at tt and -1.87 dB at fast_hot, under the 2 dB of row
+  model_gain_floor, while the transistors read -8.38 and -8.18 dB (the gate and drain
+  product, 10 ps step). With the drain node and a 2 ps step, the model reads -2.56 dB at
+  fast_hot and the transistors -8.06 dB (the patch applied in place for one ``signoff
+  sim`` run). The model is therefore not accurate at a quarter of the branch current,
+  where the drain node's refill and the triode region that the quasi-static gm misses
+  dominate.

@@ -1,0 +1,2 @@
+"""Gain bench of the datasheet tests"""
+print("gain_db = 5")

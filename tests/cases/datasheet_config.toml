@@ -1,0 +1,35 @@
+include = "signoff/demo.limits.toml"
+
+[[cell]]
+name = "rf_core"
+schematic = "circuits/rf_core.spice"
+extracted = "build/extracted/rf_core_fingers.spice"
+
+[[cell]]
+name = "bias_gen"
+schematic = "circuits/bias_gen.spice"
+
+[[bench]]
+name = "gain"
+command = "python3 -m demo.gain"
+cell = ["rf_core", "bias_gen"]
+
+[[bench]]
+name = "s11"
+deck = "benches/rf.sp"
+
+[[bench]]
+name = "baseband"
+deck = "benches/bb.sp"
+
+[[bench]]
+name = "model"
+command = "python3 -m demo.model"
+cell = ["rf_core", "bias_gen"]
+
+[[spec]]
+name = "ratio"
+figure = "baseband.ratio"
+min = 0.95
+max = 1.05
+about = "Ratio of two widths"

@@ -20,30 +20,54 @@ simulated from its extraction.
 
 Each mixer core has two branches, an NMOS transconductor with an NMOS switch on its drain
 and an rppd load. The bias generator holds the transconductors' gm over temperature and
-supply with a PTAT beta-multiplier current plus a CTAT current, and sets their current with
-a binary-weighted DAC of repeated units into a replica (VBIAS). After EN rises, a wake timer
-holds WAKE high for 55 to 83 ns (startup bench), which boosts the VBIAS and VCM replicas and shorts the
-coupling resistors. With EN low, every current path is cut and the pins sit at VSS.
+supply with a PTAT beta-multiplier current plus a CTAT current, and sets their current
+with a binary-weighted DAC of repeated units into a replica (VBIAS). After EN rises, a
+wake timer holds WAKE high for a set time (the datasheet gives it at each corner), which
+boosts the VBIAS and VCM replicas and shorts the coupling resistors. With EN low, every
+current path is cut and the pins sit at VSS.
+
+The macro has no logic. The wake timer is an RC timer with inverters, and the trim code is
+applied at its pins as static levels, so no OpenROAD flow applies to it.
+
+## Ports
+
+| Name | Direction | Level | Description |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | supply |
+| VSS | supply | 0 V | ground |
+| EN | input | CMOS, VDD high | enable; low cuts every current path and holds the BB pins at VSS |
+| T3 to T0 | input | CMOS, static | gain trim code, T3 the most significant bit; gain rises with the code |
+| RF | input | 50 ohm source through an off-core 3.0 nH coil | single-ended RF input, AC coupled inside |
+| LO0, LO90, LO180, LO270 | input | 0 dBm each from 50 ohm, sine | LO in four phases, AC coupled inside |
+| BBIP, BBIN | output | source follower, into 10 kohm and 1 pF each | I baseband, differential |
+| BBQP, BBQN | output | source follower, into 10 kohm and 1 pF each | Q baseband, differential |
 
 ## Sign-off and tools
 
 The project needs `signoff`, the sign-off command on this machine, and ngspice with the
 IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is
 signed off. Rows that are not met yet are listed in `signoff/pending`, which every run
-prints. Python 3.11 runs the measurement, trim and layout scripts. `make` installs numpy,
-pytest, klayout and psutil (which the kit's PCell library imports) into `build/venv`.
+prints. Python 3.11 runs the measurement, trim, layout and datasheet scripts. Every target
+that runs Python first installs numpy, pytest, klayout, psutil (which the kit's PCell
+library imports) and matplotlib (for the datasheet's plots) into `build/venv` (target
+`deps`). A bare `make` is `make check`.
 
-| Command | What it does |
+| Target | What it does |
 |---|---|
-| `make convert` | one conversion at tt, code 8, 3.96 GHz, printing the gain of I and Q and their phase |
-| `make check` | gm/ID tables, the project's tests, the layout and its extraction, `signoff run` on each configuration, and the open items |
+| `make` or `make check` | everything CI does after installing packages: the gm/ID tables, the tests, the drawn core and its extraction, the model, `signoff run` on each configuration in `signoff/`, then the open items; fails when a configuration fails |
+| `make deps` | creates `build/venv` and installs the Python packages into it |
+| `make test` | the project's tests (pytest) |
+| `make gmid` | the gm/ID tables of the kit's devices in `build/gmid/`, from ngspice sweeps |
 | `make gds` | draws the RF core into `build/gds/rf_core.gds` |
 | `make layout` | the GDS, its Magic extraction through `signoff extract`, and the merge of its fingers into `build/extracted/rf_core_fingers.spice` |
-| `make layout-png` | the picture `doc/rf_core_layout.png` from the GDS |
-| `make BENCH CORNER=C` | one bench at one corner, for example `make dac CORNER=fast_hot` |
+| `make model` | compiles `model/seaquad.va` with OpenVAF into `build/model/seaquad.osdi` |
+| `make signoff` | `signoff run` on each configuration in `signoff/` |
+| `make pending` | prints `signoff/pending` |
+| `make BENCH CORNER=C` | one bench of `signoff/seaquad.toml` at one corner (tt by default), for example `make dac CORNER=fast_hot` |
 | `make core CORNER=C` | the RF core's own row (`signoff/rf_core.toml`) at one corner |
+| `make datasheet RUN=DIR` | the generated blocks and plots of `doc/datasheet.rst` (the layout picture among them) and the results table below, from the run in the clone `DIR` (this checkout by default) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, through `crossings/crossings.toml`, which CI does not run (`JOBS=3` caps the runs at once) |
-| `make gmid` | the gm/ID tables in `build/gmid/` |
+| `make clean` | removes `build/` |
 
 `.ci/run` installs what is missing and runs `make check`.
 
@@ -63,9 +87,10 @@ layers. The outputs leave at the east edge as matched pairs, and VSS (Metal1) an
 
 ![RF core layout](doc/rf_core_layout.png)
 
-The core is 104.6 x 203.3 um (21,265 um2). In the CI run of commit 557b738, DRC in the kit's
-KLayout deck gave no error, LVS matched through Magic and netgen, and the planted layout
-fault (one LO buffer wired on to the other channel's switches) failed LVS. Magic extracts
+The core's size, its DRC result in the kit's KLayout deck, its LVS result through Magic
+and netgen, and the planted layout fault (one LO buffer wired on to the other channel's
+switches, which must fail LVS) are in the datasheet, from the same run as the results
+below. Magic extracts
 every finger as a device of its own, which the kit's model gives the gate fringe of a
 whole device, so `make layout` merges the fingers of each schematic instance and both
 configurations simulate that netlist (design notes). The extracted wiring against the
@@ -81,55 +106,67 @@ schematic's estimates of the first cut, read from `build/extracted/rf_core.spice
 
 ## Results
 
-The figures below were printed by `signoff run` inside `.ci/run` on a clean clone of
-commit 557b738, on 2026-12-23. Every bench that holds the RF core simulates its extracted
-netlist with the other blocks as schematics (source "extracted"); the baseband bench
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating
+conditions, the power-up, wake and trim procedures, the electrical characteristics with
+their plots, the layout results and the model's agreement. Its tables and plots and the
+table below are written by `make datasheet` (`tools/datasheet.py`) from one CI run,
+which the block names. Every bench that holds the RF core simulates its extracted
+netlist with the other blocks as schematics (source "extracted"), and the baseband bench
 holds no RF core (source "schematic"). The signoff report labels every row of
 `signoff/seaquad.toml` "on the schematic" because three of its four cells are schematics
-(listed in `signoff/pending`). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
--40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C), with wcs passives on
-the slow corners and bcs on the fast one. Rows gain_trim and gain_untrimmed run at 27 C
-and 1.2 V on each process corner's models, where the trim lands on code 6 (tt), 5 (ss)
-and 6 (ff). Mismatch rows take fixed seeds at tt, and headroom_mismatch at slow_cold.
+(listed in `signoff/pending`), so the table gives each row's source itself. Rows
+gain_trim and gain_untrimmed run at 27 C and 1.2 V on each process corner's models, and
+a mismatch row shows the worst of its fixed-seed samples.
+
+<!-- begin generated: results -->
+
+_Generated by tools/datasheet.py from `.ci/run` in a clean clone of commit 027b2f0, 2026-12-23._
+
+The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The production trim at 27 C, 1.2 V lands on code 6 on the tt models, 5 on the ss models and 6 on the ff models.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | convert_typ | at least 2 dB | 6.00 |  |  |  | extracted | convert |
 | gain | at least 2 dB | 4.98 | 4.63 | 4.31 | 4.23 | extracted | gain |
 | gain_trim | 4.25 to 5.75 dB | 5.17 | 5.20 |  | 4.79 | extracted | trim |
-| gain_untrimmed | none (printed) | 5.99 | 6.54 |  | 5.81 | extracted | trim |
+| gain_untrimmed | none (stretch) | 5.99 | 6.54 |  | 5.81 | extracted | trim |
 | p1db | at least -15 dBm | 0.7 | -1.8 | -1.8 | 2.3 | extracted | p1db |
-| s11 | at most -7 dB | -8.3 | -7.9 | -7.7 | -8.9 | extracted | s11 |
+| s11 | at most -7 dB | -8.30 | -7.86 | -7.67 | -8.86 | extracted | s11 |
 | wake | at most 150 ns | 77.5 | 96.3 | 95.0 | 63.8 | extracted | wake |
 | wake_mismatch | at most 150 ns | 78.8 (worst of 4) |  |  |  | extracted | wake |
 | idd_active | at most 17 mA | 6.15 |  |  |  | extracted | gain |
 | idd_off | at most 5 uA | 0.20 | 0.13 | 0.28 | 2.58 | extracted | powerdown |
-| hp_corner | at most 4.125 MHz | 1.67 | 1.05 | 1.39 | 2.79 | schematic | baseband |
+| hp_corner | at most 4.125 MHz | 1.67 | 1.05 | 1.40 | 2.80 | schematic | baseband |
 | dac_span | at least 6 dB | 6.92 | 6.97 | 6.94 | 6.48 | extracted | dac |
 | dac_step | at most 1.2 dB | 0.92 | 0.92 | 0.92 | 0.98 | extracted | dac |
 | dac_step_mismatch | at most 1.2 dB | 1.14 (worst of 20) |  |  |  | extracted | dac |
-| bias_startup | at most 50 ns | 30.5 | 39.9 | 38.8 | 32.3 | extracted | startup |
+| bias_startup | at most 50 ns | 30.4 | 39.9 | 38.8 | 32.1 | extracted | startup |
 | lo_startup | at most 30 ns | 2.1 | 3.4 | 3.4 | 1.5 | extracted | lostart |
-| nf | at most 15 dB (stretch) | 40.0 | 43.4 | 45.8 | 32.5 | extracted | noise |
-| model_gain | at most 0.5 dB | not built |  |  |  | model | model |
-| iip3 | at least -5 dBm (model, stretch) | not built |  |  |  | model | model |
+| model_gain | at most 0.5 dB | 0.11 | 0.25 | 0.26 | 0.01 | model | model |
+| iip3 | at least -5 dBm (stretch) | 0.6 | -0.2 | 1.9 | 1.6 | model | model |
+| nf | at most 15 dB (stretch) | 13.08 | 12.11 | 14.06 | 14.28 | extracted | noise |
 | sink_headroom | at least 0.15 V (own row) | 0.368 | 0.250 | 0.334 | 0.410 | extracted | p1db |
 | headroom_mismatch | at least 0.26 V (own row) |  | 0.328 (worst of 12) |  |  | extracted | headroom |
 | wake_rearm | 0.95 to 1.05 (own row) | 1.000 | 1.000 | 1.000 | 1.000 | extracted | startup |
 | dac_monotonic | at least 0 dB (own row) | 0.25 | 0.23 | 0.23 | 0.22 | extracted | dac |
 | dac_monotonic_mismatch | at least 0 dB (own row) | 0.19 (worst of 20) |  |  |  | extracted | dac |
 | quad_phase | 85 to 95 deg (own row) | 90.07 | 90.01 | 90.02 | 90.25 | extracted | convert |
+| model_gain_floor | at least 2 dB (own row) | 5.97 | 6.01 | 5.67 | 5.27 | model | model |
 | iq_gain_mismatch | at most 0.5 dB (own row) | 0.45 (worst of 20) |  |  |  | extracted | dac |
 | iq_phase_mismatch | at most 5 deg (own row) | 2.21 (worst of 20) |  |  |  | extracted | dac |
 | bb_offset_mismatch | at most 10 mV (own row) | 6.77 (worst of 20) |  |  |  | extracted | dac |
-| core_gain | at least 6 dB (own row, `signoff/rf_core.toml`) | 7.69 |  | 7.58 | 6.86 | extracted | core |
+| core_gain | at least 6 dB (own row) | 7.69 |  | 7.58 | 6.86 | extracted | core (`signoff/rf_core.toml`) |
+
+<!-- end generated -->
 
 The gain row is the worst of I, Q and the three bands with the code trimmed at 27 C and
 1.2 V. core_gain is the differential gain at the core's outputs into the coupling
-network at code 8 and 4.488 GHz. The noise figure is an estimate from `.noise` at the
-operating point with the LO stopped, where both switches of a branch pair sit half on, so
-it is not the mixer's noise figure; the row is a stretch row and stays open in
-`signoff/pending`. The crossings of the ranges (for example ff at 1.08 V and 85 C, where
+network at code 8 and 4.488 GHz. The noise figure is an estimate from `.noise`, because
+ngspice has no periodic noise analysis. The noise bench holds the LO in each of its four
+quarters through the LO buffers, averages the output noise of the sources after the
+transconductor gates over the quarters, converts the sources at the gate from both
+sidebands, and refers the sum to the input through the conversion gain (design notes).
+The crossings of the ranges (for example ff at 1.08 V and 85 C, where
 the gain reads 3.13 dB) are in the design notes with the command that made them.
 
 ### CI cost
@@ -150,30 +187,35 @@ makes of it:
 | lostart | 26 | 4 |
 | startup | 22 | 8 (4 corners, and 4 for the start-up fault) |
 | convert | 14 | 8 (4 corners, and 4 for the swapped-LO fault) |
-| noise | 12 | 4 |
+| model | 35 | 8 (4 corners, and 4 for the replica fault) |
+| noise | 18 | 4 |
 | core | 32 | 3 |
 | headroom | 2 | 16 (4 corners, 12 samples) |
 | baseband | 1 | 4 |
 
-The sum is about 95 core-minutes at tt rates. A second clean-clone run of `.ci/run` on
-commit 557b738, timed whole, took 5670 s of CPU (94.5 core-minutes, with the package
-install, the gm/ID tables, the tests, the layout and both configurations with their
-faults) and 769 s of wall time on 8 cores, and printed the same figures as the first,
-which took 815 s. On a 2-core machine that is about 48 minutes.
+The sum is about 100 core-minutes at tt rates. The clean-clone run of `.ci/run` on
+commit 027b2f0 that wrote the results above, timed whole, took 6154 s of CPU (103
+core-minutes, with the package install, the gm/ID tables, the tests, the layout, the
+model and both configurations with their faults) and 872 s of wall time on 8 cores.
+With eight simulations at once the same work takes more CPU time than the sum of single
+runs, and it varies from run to run: the run before it, of commit 7c5d507 with the same
+benches, took 118 core-minutes, and one with a model bench of 70 s a corner took 127.
+On a 2-core machine that is about an hour.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block: `mixer_core`, `lo_buffer`, `rf_core`, `bias_gen`, `bb_coupling`, `sf_buffer` and the top level `seaquad` |
-| `benches/` | plain ngspice decks and the evaluation board (`board.inc`) |
-| `seaquad/` | waveform measurements, the finger merge of the extracted netlist, the posts of the decks, the command benches and the production trim script (`trim.py`) |
+| `circuits/` | one SPICE subcircuit a block: `mixer_core`, `mixer_load`, `lo_buffer`, `rf_core`, `bias_gen`, `bb_coupling`, `sf_buffer` and the top level `seaquad` |
+| `benches/` | plain ngspice decks, the tester stimulus (`stimulus.inc`) and the evaluation board (`board.inc`, its sources, over `fixture.inc`, its ports, drivers and pin loads) |
+| `model/` | the Verilog-A behavioural model of the macro |
+| `seaquad/` | waveform measurements, the finger merge of the extracted netlist, the posts of the decks, the command benches (the noise estimate and the model bench among them) and the production trim script (`trim.py`) |
 | `signoff/` | the models configuration, the RF core's analog configuration, the copy of the locked limits and the pending list |
 | `layout/` | the RF core and LO buffer layout scripts, and the extraction configuration |
 | `crossings/` | the configuration of the crossings, run by `make crossings` and not by CI |
 | `tests/` | tests of the measurement, trim and finger-merge code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `tools/` | the gm/ID sweep (`gmid.py`), the per-bench CPU timer (`bench_cpu.sh`) and the layout picture (`layout_png.py`) |
-| `doc/` | the design review, the design notes and the layout picture |
+| `tools/` | the gm/ID sweep (`gmid.py`), the per-bench CPU timer (`bench_cpu.sh`), the layout picture (`layout_png.py`, which the datasheet generator calls) and the datasheet generator (`datasheet.py`) |
+| `doc/` | the datasheet and its plots, the design review, the design notes and the layout picture |
 
 ## Production trim
 
