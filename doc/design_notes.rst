@@ -625,11 +625,12 @@ running LO (code 8, 3.96 GHz).
   At 11.98 GHz, 0.27 of the source EMF reaches RFG, so the third harmonic adds well
   under 0.1 dB.
 
-The bench gives the figures below (``signoff sim signoff/seaquad.toml noise --corner
-C --samples 0`` on commit d2b82dc, extracted core). The densities are those of I at
-the output at 100 MHz, and Q agrees within 0.02 dB. The largest part after the gate
-is the transconductor units of the conducting branch and the two 525 ohm loads, at
-tt 42 % and 36 % of it, and the followers give 20 %. At the gate, the source gives
+The bench gives the figures below (noise bench of the clean-clone CI run of commit
+7556935, extracted core). The densities are those of I at the output at 100 MHz, and
+Q agrees within 0.02 dB. The shares that follow come from the device contributions
+of an earlier run of the same bench at tt, which the bench does not print. The largest
+part after the gate is the transconductor units of the conducting branch and the two
+525 ohm loads, at tt 42 % and 36 % of it, and the followers give 20 %. At the gate, the source gives
 about half of the RFG density and the two Rg resistors 42 %, as expected of the
 150 ohm shunt of the input match.
 
@@ -1033,8 +1034,8 @@ tone at the RF port.
 
 The bench costs 41 to 48 s of CPU a corner (``/usr/bin/time`` on ``signoff sim``),
 most of it the transistor conversion and the 22 ns core run. With both conversions
-over 30 ns at a 2 ps step it cost 65 to 75 s, and the clean-clone CI run of commit
-78541fc then took 127 core-minutes.
+over 30 ns at a 2 ps step it cost 65 to 75 s, and a clean-clone CI run with that
+bench took 127 core-minutes.
 
 The attempts at the commutation, each judged by the four corners of the bench:
 
@@ -1051,7 +1052,7 @@ The attempts at the commutation, each judged by the four corners of the bench:
   voltage read 0.14, 0.17, 0.08 and 0.33 dB with the benches' 10 ps largest step. With
   a 2 ps step it read 0.39, 0.10, 0.36 and 0.58 dB, because the 10 ps step damped the
   model's conversion by 0.3 dB and the transistors' by 0.1 dB or less (scratch reruns of
-  the bench's decks of the CI run of 14f5923: at fast_hot the model read 5.515, 5.837,
+  the bench's decks of an earlier CI run of that bench: at fast_hot the model read 5.515, 5.837,
   5.846 and 5.848 dB at 10, 2, 1 and 0.5 ps, the transistors 5.184, 5.266 and 5.268 dB
   at 10, 2 and 1 ps). The model read high because it passed the whole RF current through
   a conducting switch. Probes of the fast_hot run at 2 ps put 0.46 dB of the 0.58 dB
