@@ -436,7 +436,7 @@ def core(corner, drains):
     return dict(zip(saves, data[1:])), data[0]
 
 
-def core_parameters(waves, t, c_blk):
+def core_parameters(waves, t, c_blk, drains):
     """Input network, LO pins, commutation width and the drain level of a conducting switch.
 
     Cblk is the kit's capacitor alone; the RF pin's own wiring draws the rest of the pin current.
@@ -466,14 +466,13 @@ def core_parameters(waves, t, c_blk):
     # drain level while the switch conducts, where its gate stands within 10 % of its top
     gate = fold(t, waves["v(xcore.loip)"], lo_hz, CORE_FROM_S, CORE_S)
     on = gate >= gate.min() + 0.9 * (gate.max() - gate.min())
-    drains = [fold(t, wave, lo_hz, CORE_FROM_S, CORE_S) for name, wave in waves.items()
-              if name.startswith("v(xcore.net")]
-    drain_on = float(np.mean([drain[on].mean() for drain in drains]))
+    drain_waves = [fold(t, waves[f"v(xcore.{net})"], lo_hz, CORE_FROM_S, CORE_S) for net in drains]
+    drain_on = float(np.mean([drain[on].mean() for drain in drain_waves]))
     differential_lo = fold(t, waves["v(lo0)"] - waves["v(lo180)"], lo_hz, CORE_FROM_S, CORE_S)
     print(f"core: RFG {abs(v_gate) * 1e3:.2f} mV of {abs(v_pin) * 1e3:.2f} mV at the pin, LO pin "
           f"{abs(v_lo):.3f} V, drain {drain_on:.3f} V while the switch conducts", flush=True)
     return {"c_blk": c_blk, "g_rf": g_rf, "c_rf": c_rf, "g_rfg": g_rfg, "c_rfg": c_rfg, "r_lo": r_lo, "c_lo": c_lo}, \
-        drain_on, gate, drains, differential_lo
+        drain_on, gate, drain_waves, differential_lo
 
 
 def transconductor(corner, units, drain_v, low, high, gate_v):
@@ -613,7 +612,7 @@ def extract(corner):
     kit = kit_devices(corner)
     vbias, _ = bias(corner)
     waves, t = core(corner, drains)
-    parameters, drain_on, gate, drain_waves, differential_lo = core_parameters(waves, t, kit["c_blk"])
+    parameters, drain_on, gate, drain_waves, differential_lo = core_parameters(waves, t, kit["c_blk"], drains)
     v, i, vds, gm, gds = transconductor(corner, units, drain_on, min(vbias) - SWEEP_MARGIN_V,
                                         max(vbias) + SWEEP_MARGIN_V, vbias[UNTRIMMED_CODE])
     parameters.update(law_parameters(v, i, vbias))
@@ -621,7 +620,6 @@ def extract(corner):
     # RF current that each switch unit takes from its drain node, moment by moment
     switches = switch_devices(text, drains)
     out_v = float(np.mean(waves["v(ip)"][t >= CORE_FROM_S]))
-    drain_waves = [fold(t, waves[f"v(xcore.{net})"], TRIM_LO_HZ, CORE_FROM_S, CORE_S) for net in drains]
     low = min(float(np.min(drain)) for drain in drain_waves)
     high = max(float(np.max(drain)) for drain in drain_waves)
     sources, gates, source_g = switch_sweep(corner, switches, out_v, (gate.min(), gate.max()),

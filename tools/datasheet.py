@@ -26,7 +26,6 @@ from seaquad.trim import search  # noqa: E402
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 DIGITS = {"dB": 2, "dBm": 1, "ns": 1, "V": 3, "mA": 2, "uA": 2, "MHz": 2, "deg": 2, "mV": 2, "": 3}
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 BEGIN = {".rst": ".. begin generated: {name}", ".md": "<!-- begin generated: {name} -->"}
 END = {".rst": ".. end generated", ".md": "<!-- end generated -->"}
 DPI = 100
@@ -538,8 +537,8 @@ def _evaluate(expression, params):
     if re.search(r"[^\w\s.*/+()-]", expression):
         raise DatasheetError(f"board parameter {expression!r} can't be evaluated")
     try:
-        scaled = re.sub(r"(\d+\.?\d*(?:[eE][-+]?\d+)?)(meg|[fpnumkg])\b",
-                        lambda match: f"{match.group(1)}*{SUFFIXES[match.group(2)]!r}", expression)
+        scaled = re.sub(r"(\d+\.?\d*(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])\b",
+                        lambda match: f"{match.group(1)}*{extracted.SCALE[match.group(2).lower()]!r}", expression)
         return float(eval(scaled, {"__builtins__": {}}, names))
     except Exception as error:
         raise DatasheetError(f"board parameter {expression!r} can't be evaluated ({error})") from None
