@@ -36,7 +36,7 @@ $(GDS): $(VENV)/.done layout/rf_core.py layout/lo_buffer.py
 	$(VENV)/bin/python layout/rf_core.py rf_core $@
 
 layout: $(EXTRACTED)
-$(EXTRACTED): $(GDS) circuits/rf_core.spice circuits/mixer_core.spice circuits/mixer_load.spice circuits/lo_buffer.spice layout/extract.toml
+$(EXTRACTED): $(GDS) seaquad/extracted.py circuits/rf_core.spice circuits/mixer_core.spice circuits/mixer_load.spice circuits/lo_buffer.spice layout/extract.toml
 	signoff extract layout/extract.toml rf_core
 	$(VENV)/bin/python -m seaquad.extracted build/extracted/rf_core.spice $@ \
 	  --schematic circuits/rf_core.spice --top rf_core

@@ -9,6 +9,11 @@ from seaquad.measure import MeasureError
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+
+# outer gate fringe a side, F per um of finger width
+# The kit's low-voltage cards set cfrw to these values over ng, so a device of ng fingers
+# carries 1/ng of the fringe of the same fingers drawn apart.
+FRINGE_F_PER_UM = {"sg13_lv_nmos": 2e-16, "sg13_lv_pmos": 1e-16}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 
@@ -162,13 +167,14 @@ def merge_fingers(text, instances=None):
             out.append(key)
         finger = {"name": name, "fingers": int(spice_number(params.get("ng", "1"))),
                   "w": spice_number(params["w"])}
+        finger["fringe_w"] = finger["w"] / finger["fingers"]
         for side, other in (("d", "s"), ("s", "d")):
             taken = other if turned else side
             finger[f"a{side}"] = spice_number(params.get(f"a{taken}", "0"))
             finger[f"p{side}"] = spice_number(params.get(f"p{taken}", "0"))
         groups[key].append(finger)
 
-    # write each group's devices where its first finger stood
+    # write each group's devices where its first finger stood, with the fringe that the merge takes away
     merged, devices = [], 0
     for item in out:
         if isinstance(item, str):
@@ -195,8 +201,24 @@ def merge_fingers(text, instances=None):
             merged.append(f"{chunk[0]['name']} {first} {gate} {second} {bulk} {model} w={sums['w']:.6g} "
                           f"{values} ng={size} ad={sums['ad']:.6g} as={sums['as']:.6g} "
                           f"pd={sums['pd']:.6g} ps={sums['ps']:.6g} pre_layout=0".replace("  ", " "))
+            merged += fringe_lines(chunk[0]["name"], model, gate, first, second,
+                                   sum(finger["fringe_w"] for finger in chunk), sums["w"] / size)
             devices += 1
     return "\n".join(merged) + "\n", devices
+
+
+def fringe_lines(name, model, gate, first, second, extracted_w, merged_w):
+    """Capacitors from the gate to each diffusion net that restore the fringe of the fingers.
+
+    extracted_w is the sum of w/ng over the extracted devices, merged_w that of the merged one.
+    """
+    missing = FRINGE_F_PER_UM[model] * (extracted_w - merged_w) * 1e6
+    if missing < 0:
+        raise MeasureError(f"extracted: the merge of {name} adds gate fringe")
+    if missing == 0:
+        return []
+    return [f"Cfringe_{name}_{side} {gate} {net} {missing:.6g}" for side, net in (("a", first), ("b", second))
+            if net != gate]
 
 
 def main(arguments=None):

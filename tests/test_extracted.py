@@ -121,3 +121,42 @@ def test_schematic_of_another_cell_or_broken_ports_fails(tmp_path, top):
     bad.write_text((CASES / "schematic_units.spice").read_text().replace("XQ A NET VSS pair", "XQ A NET pair"))
     with pytest.raises(MeasureError):
         extracted.schematic_instances(bad, "top")
+
+
+# Gate fringe restored after the merge
+
+def fringe(text):
+    return {words[0]: (words[1], words[2], extracted.spice_number(words[3]))
+            for words in (line.split() for line in text.splitlines()) if words and words[0].startswith("Cfringe")}
+
+
+def test_merged_fingers_get_back_their_fringe():
+    text, _ = extracted.merge_fingers((CASES / "extracted_fingers.spice").read_text())
+    caps = fringe(text)
+
+    # 10 um in three fingers keeps a third of 2e-16 F/um as one device, so 2/3 of 2 fF goes back a side
+    assert caps == {"Cfringe_X0_a": ("G", "A", pytest.approx(1.3333e-15, rel=1e-3)),
+                    "Cfringe_X0_b": ("G", "OUT", pytest.approx(1.3333e-15, rel=1e-3))}
+
+
+def test_pmos_fringe_is_half_and_lone_fingers_get_none():
+    text = (".subckt core A G OUT VDD\n"
+            "X0 A G OUT VDD sg13_lv_pmos ad=1p pd=5u as=1p ps=5u w=4u l=0.13u pre_layout=0\n"
+            "X1 OUT G A VDD sg13_lv_pmos ad=1p pd=5u as=1p ps=5u w=4u l=0.13u pre_layout=0\n"
+            "X2 A OUT G VDD sg13_lv_pmos ad=1p pd=5u as=1p ps=5u w=4u l=0.13u pre_layout=0\n"
+            ".ends core\n")
+    caps = fringe(extracted.merge_fingers(text)[0])
+    assert set(caps) == {"Cfringe_X0_a", "Cfringe_X0_b"}
+    assert caps["Cfringe_X0_a"][2] == pytest.approx(0.4e-15)
+
+
+def test_split_into_instances_restores_each_instance():
+    instances = extracted.schematic_instances(CASES / "schematic_units.spice", "top")
+    text, _ = extracted.merge_fingers((CASES / "extracted_units.spice").read_text(), instances)
+    caps = fringe(text)
+
+    # two devices of two 4 um fingers on Y keep half of their fringe each: 0.8 fF a side goes back
+    on_y = [value for name, (gate, net, value) in caps.items() if net == "Y"]
+    assert on_y == [pytest.approx(0.8e-15), pytest.approx(0.8e-15)]
+    # the four fingers on NET split the same way, and the lone fingers on xp_mid and xq_mid get none
+    assert len(caps) == 8
