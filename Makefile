@@ -5,7 +5,7 @@ CORNER ?= tt
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := convert gain trim p1db s11 wake powerdown baseband dac startup lostart noise headroom
+BENCHES := convert gain trim p1db s11 wake powerdown baseband dac startup lostart noise headroom fingers
 
 GDS := build/gds/rf_core.gds
 EXTRACTED := build/extracted/rf_core_fingers.spice

@@ -29,7 +29,8 @@ HEADROOM_DBM = -15
 
 # wake-up
 WAKE_EN_S = 5e-9
-WAKE_RUN_S = 200e-9
+# long enough to hold a settled period after the 150 ns limit, since the offset comes from the settled run
+WAKE_RUN_S = 170e-9
 WAKE_LO_HZ = 3.432e9
 
 
@@ -235,8 +236,12 @@ def p1db():
 def wake():
     corner = Corner()
     code = trimmed_code(corner)
-    settled, _ = converted(corner, "settled", code, WAKE_LO_HZ)
+    settled, reference = converted(corner, "settled", code, WAKE_LO_HZ)
     targets = [measure.available_voc(RF_DBM) / 2 * 10 ** (gain / 20) for gain in settled]
+
+    # settled offsets over whole tone periods of the run from the operating point
+    offsets = [measure.mean(reference[0], reference[channel], SETTLE_S, RUN_S) for channel in (1, 2)]
+    print(f"wake: settled offset I {offsets[0] * 1e3:.3f} mV, Q {offsets[1] * 1e3:.3f} mV", flush=True)
     sources = rf_tone(RF_DBM, WAKE_LO_HZ + TONE_HZ) + "\n" + \
         f"Ven ens 0 pwl(0 0 {WAKE_EN_S:.6g} 0 {WAKE_EN_S + 100e-12:.6g} {{vdd}})"
     folder = simulate(corner, "wake", {"code": code, "flo": WAKE_LO_HZ}, sources,
@@ -245,10 +250,8 @@ def wake():
                                  "wrdata out.txt out0 out1"]))
     data = measure.read_wrdata(folder / "out.txt", 2)
     t = data[0]
-    period = 1 / TONE_HZ
     times = []
-    for channel, target in zip((1, 2), targets):
-        offset = measure.mean(t, data[channel], WAKE_RUN_S - 2 * period, WAKE_RUN_S)
+    for channel, target, offset in zip((1, 2), targets, offsets):
         times.append(measure.wake_time(t, data[channel], WAKE_EN_S + 50e-12, TONE_HZ, target, offset,
                                        highest=GRID_HZ))
     print(f"wake: trimmed code {code}, I {times[0] * 1e9:.1f} ns, Q {times[1] * 1e9:.1f} ns", flush=True)

@@ -21,11 +21,16 @@ def run_folder():
         raise MeasureError("SIGNOFF_DIR is not set") from None
 
 
-def convert(arguments):
-    data = measure.read_wrdata(run_folder() / "out.txt", 2)
+def convert_phasors(folder, tone, prf, start):
+    """Tone phasors and gains in dB of I and Q, from a convert deck's out.txt."""
+    data = measure.read_wrdata(folder / "out.txt", 2)
     t = data[0]
-    phasors = [detrended_tone(t, v, arguments.tone, arguments.start, t[-1]) for v in data[1:]]
-    gains = [measure.conversion_gain_db(abs(phasor), arguments.prf) for phasor in phasors]
+    phasors = [detrended_tone(t, v, tone, start, t[-1]) for v in data[1:]]
+    return phasors, [measure.conversion_gain_db(abs(phasor), prf) for phasor in phasors]
+
+
+def convert(arguments):
+    phasors, gains = convert_phasors(run_folder(), arguments.tone, arguments.prf, arguments.start)
 
     # Q leads I by 90 degrees when the RF lies above the LO and LO90 lags LO0, as on the board
     iq_gain, quad_phase = measure.iq_balance(*phasors)
@@ -37,20 +42,25 @@ def convert(arguments):
     measure.print_figure("quad_phase_deg", quad_phase)
 
 
-def s11(arguments):
+def s11_tones(folder, start):
+    """S11 in dB at every tone of the s11 deck, band by band."""
     figures = []
     for band, centre in enumerate(S11_BANDS_HZ):
-        data = measure.read_wrdata(run_folder() / f"s11_band{band}.txt", 2)
+        data = measure.read_wrdata(folder / f"s11_band{band}.txt", 2)
         t, port, source = data
         current = [(source_value - port_value) / 50.0 for source_value, port_value in zip(source, port)]
         for offset in S11_OFFSETS_HZ:
             freq = centre + offset
-            voltage = measure.windowed_tone(t, port, freq, arguments.start, t[-1])
-            into = measure.windowed_tone(t, current, freq, arguments.start, t[-1])
+            voltage = measure.windowed_tone(t, port, freq, start, t[-1])
+            into = measure.windowed_tone(t, current, freq, start, t[-1])
             figure = measure.s11_db(voltage, into, direction="into")
             print(f"s11: {freq / 1e9:.3f} GHz {figure:.2f} dB")
             figures.append(figure)
-    measure.print_figure("s11_db", measure.worst(figures, "max"))
+    return figures
+
+
+def s11(arguments):
+    measure.print_figure("s11_db", measure.worst(s11_tones(run_folder(), arguments.start), "max"))
 
 
 # start-up cases, as driven by benches/startup.sp

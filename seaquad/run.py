@@ -114,6 +114,29 @@ def simulate(corner, name, params, sources, control, vdd=None, temp=None, macro=
     return ngspice(folder, name)
 
 
+def run_deck(corner, name, deck, netlist=None):
+    """Run a plain deck of benches/ as signoff would, on the corner's netlist or another one."""
+    folder = run_folder(corner, name)
+    try:
+        lines = Path(deck).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{deck} can't be read ({error})") from None
+    if not lines:
+        raise MeasureError(f"{deck} is empty")
+
+    # keep the deck's own lines, with its includes taken from the project's root
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include" and len(words) == 2 and not words[1].startswith("/"):
+            line = f".include {ROOT / words[1].strip(chr(34) + chr(39))}"
+        body.append(line)
+    text = "\n".join([f"* {lines[0]} at {corner.name}", corner.header_at(), ".option method=gear",
+                      f".include {netlist or corner.netlist}", *body, ""])
+    (folder / "run.sp").write_text(text)
+    return ngspice(folder, name)
+
+
 def deck_text(title, header, body, control):
     """A deck of the corner's header, the body lines and a control block."""
     return "\n".join([f"* {title}", header, ".option method=gear", *body, ".control", control, ".endc", ".end", ""])
