@@ -795,6 +795,32 @@ about 16 minutes of wall time on 8 cores if the runs spread evenly. The DAC benc
 few hundredths of a dB. The dac figure is the mean of the 21 runs of its tt mismatch
 run (3657 s), the others are single runs.
 
+- **DAC codes of 15 ns.** Each code now runs 15 ns and is read from 5 to 15 ns. Scratch
+  reruns of one dac deck at tt (extracted core with the restored fringe, before the DAC and
+  switch-row changes) compared the bench's gear integration at a 10 ps largest step with
+  gear at 4 ps, which agrees with trapezoidal integration at 10 ps within 0.004 dB:
+
+  ===========================  =========  =========  ========  ========  ======
+  Run                          Code 0     Code 15    Span      Step      CPU s
+  ===========================  =========  =========  ========  ========  ======
+  gear, 4 ps, 20 ns, 10-20 ns  0.639      8.094      7.455     1.099     197
+  gear, 10 ps, 20 ns, 10-20    0.531      8.056      7.525     1.114     104
+  gear, 10 ps, 15 ns, 5-15     0.576      8.063      7.487     1.103     82
+  trap, 15 ps, 20 ns, 10-20    0.636      8.058      7.312     1.095     79
+  trap, 12 ps, 20 ns, 10-20    0.684      8.088      7.302     1.124     87
+  ===========================  =========  =========  ========  ========  ======
+
+  The gains are those of I in dB. The earlier window is 5 ns closer to the LO's start, where
+  VBIAS has moved 1.5 of its 1.85 mV at code 0, so code 0 reads 0.045 dB higher, and the
+  10 ps step reads it 0.11 dB lower than the 4 ps step. The two errors partly cancel, and the
+  15 ns run lies nearer the 4 ps reference in span and step than the 20 ns run did.
+  Trapezoidal integration was not taken: at 10 ps it costs what gear does, and at 12 or
+  15 ps the span falls 0.15 dB.
+- **VBIAS after the LO starts.** At code 0 the replica current falls from 58.9 to 57.3 uA
+  over the first 20 ns of a run from the operating point while VND, VPD and the mirror
+  drain hold to 0.1 mV, so VBIAS settles 1.85 mV lower with the replica's time constant
+  (2.8 pF over its 0.45 mS). The cause was not traced further.
+
 LO buffer layout
 ----------------
 

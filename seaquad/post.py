@@ -183,7 +183,7 @@ def lostart(arguments):
 
 # trim DAC, as driven by benches/dac.sp
 DAC_CODES = 16
-DAC_WINDOW_S = (10e-9, 20e-9)
+DAC_WINDOW_S = (5e-9, 15e-9)
 
 
 def dac(arguments):
