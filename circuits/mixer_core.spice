@@ -10,19 +10,29 @@ XRg VBIAS RFG VSS rppd w=2u l=2.1u b=0
 
 * transconductors
 * gm/ID 12 at 12.9 uA/um, 0.4 mA and 4.8 mS a branch
-* Each unit is an instance of its own on a drain node of its own (DP1, DP2), because the
-* kit draws its length offset once an instance, unscaled by area.
-XMTP1 DP1 RFG VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
-XMTP2 DP2 RFG VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
-XMTN1 DN1 RFG VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
-XMTN2 DN2 RFG VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+* Each drawn unit of two fingers is an instance of its own on a drain node of its own
+* (DP1 to DP4), because the kit draws its length offset once an instance, unscaled by area.
+XMTP1 DP1 RFG VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMTP2 DP2 RFG VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMTP3 DP3 RFG VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMTP4 DP4 RFG VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMTN1 DN1 RFG VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMTN2 DN2 RFG VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMTN3 DN3 RFG VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMTN4 DN4 RFG VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * switches
 * gm/ID 11.5, so DP refills quickly after each LO edge
-XMSP1 OUTP LOP DP1 VSS sg13_lv_nmos w=12u l=0.13u ng=3
-XMSP2 OUTP LOP DP2 VSS sg13_lv_nmos w=12u l=0.13u ng=3
-XMSN1 OUTN LON DN1 VSS sg13_lv_nmos w=12u l=0.13u ng=3
-XMSN2 OUTN LON DN2 VSS sg13_lv_nmos w=12u l=0.13u ng=3
+* One unit of two 3 um fingers stands over each transconductor unit, its source on that
+* unit's drain node.
+XMSP1 OUTP LOP DP1 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XMSP2 OUTP LOP DP2 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XMSP3 OUTP LOP DP3 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XMSP4 OUTP LOP DP4 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XMSN1 OUTN LON DN1 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XMSN2 OUTN LON DN2 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XMSN3 OUTN LON DN3 VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XMSN4 OUTN LON DN4 VSS sg13_lv_nmos w=6u l=0.13u ng=2
 
 * loads
 XLP OUTP VDD VSS mixer_load

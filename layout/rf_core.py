@@ -14,13 +14,15 @@ VIA_LAYER_NAME = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: 
                   METAL5: "Metal5", TOPMETAL1: "TopMetal1", GATPOLY: "GatPoly"}
 
 # mixer core devices, um (circuits/mixer_core.spice and mixer_load.spice)
-FINGER_W = 4.0
+FINGER_W = 4.0            # transconductor
+SWITCH_FINGER_W = 3.0
 GATE_L = 0.13
 TRANS_FINGERS = 8          # each transconductor, in units of TRANS_UNIT_FINGERS
-TRANS_UNIT_FINGERS = 4
-SWITCH_FINGERS = 6         # each switch, in units of SWITCH_UNIT_FINGERS over the transconductor units
-SWITCH_UNIT_FINGERS = 3
+TRANS_UNIT_FINGERS = 2
+SWITCH_FINGERS = 8         # each switch, in units of SWITCH_UNIT_FINGERS over the transconductor units
+SWITCH_UNIT_FINGERS = 2
 DUMMY_FINGERS = 2
+UNIT_ORDER = "PNNPNPPN"    # reads as its own mirror image with P and N exchanged
 LOAD_W, LOAD_L = 2.0, 3.75
 FILTER_SIDE = 21.0
 RG_W, RG_L = 2.0, 2.1
@@ -28,14 +30,20 @@ RFG_CAP_SIDE = 4.25
 
 # mixer core geometry, um
 FINGER_PITCH = 0.51
-UNIT_GAP = 0.8             # active to active between transconductor units
+UNIT_GAP = 0.5             # active to active between transconductor units
+CENTRE_GAP = 1.0           # the same at the centre line, where the tracks cross over
 TAP_W = 0.78               # ptap1 ring strip
 TAP_GAP = 0.7              # ring to the nearest device active
 STRAP_GAP = 1.0            # transconductor active top to switch active bottom
-BUS_W = 0.3                # DP, DN, LO and output buses
-OUT_BUS_W = 0.5
+BUS_W = 0.2                # LO tracks
+OUT_BUS_W = 0.3
 RFG_BUS_W = 0.6
-TRACK_SPACE = 0.4
+TRACK_SPACE = 1.0
+OUT_TRACK_SPACE = 1.0
+GROUP_SPACE = 1.0          # output tracks to LO tracks
+OUT_PAIR_SPACE = 3.0       # between IP and IN (QP and QN) on their way to the east edge
+FEED_SPACE = 5.0           # between the LOP and LON feeds
+CROSS_STEP = 0.6           # centre line to the far end of a track crossover
 
 # top level, um
 CBLK_SIDE = 36.5
@@ -91,21 +99,24 @@ def draw_mixer_core(layout):
     core = Canvas(layout, "mixer_core")
     units = TRANS_FINGERS // TRANS_UNIT_FINGERS
     switch_per_unit = SWITCH_FINGERS // units
-    assert switch_per_unit == SWITCH_UNIT_FINGERS, "each transconductor unit carries one switch unit"
+    assert switch_per_unit == SWITCH_UNIT_FINGERS == TRANS_UNIT_FINGERS, \
+        "each transconductor unit carries one switch unit of as many fingers"
+    assert len(UNIT_ORDER) == 2 * units, "the column order places every unit of both branches"
 
-    # column order A B B A with a dummy at each end
-    order = ["dummy"] + ["P", "N", "N", "P"] * (units // 2) + ["dummy"]
+    # columns in UNIT_ORDER with a dummy at each end
+    order = ["dummy"] + list(UNIT_ORDER) + ["dummy"]
     trans_width = TRANS_UNIT_FINGERS * FINGER_PITCH + 0.3
     dummy_width = DUMMY_FINGERS * FINGER_PITCH + 0.3
     widths = [dummy_width if branch == "dummy" else trans_width for branch in order]
     left = TAP_W + TAP_GAP
     columns = []
     x = left
-    for branch, width in zip(order, widths):
+    for index, (branch, width) in enumerate(zip(order, widths)):
         columns.append((branch, x))
-        x += width + UNIT_GAP
+        x += width + (CENTRE_GAP if index == len(order) // 2 - 1 else UNIT_GAP)
     right = x - UNIT_GAP
     ring_right = right + TAP_GAP
+    centre = (left + right) / 2
 
     # heights
     trans_y = 0.0
@@ -113,14 +124,20 @@ def draw_mixer_core(layout):
     gate_bar = (-0.48, -0.18)
     vss_bus = (-1.7, -0.92)
     rfg_bus = (vss_bus[0] - 0.6 - RFG_BUS_W, vss_bus[0] - 0.6)
-    bridge_y = trans_y + FINGER_W + STRAP_GAP / 2
-    switch_top = switch_y + FINGER_W
+    switch_top = switch_y + SWITCH_FINGER_W
     switch_bar = (switch_top + 0.18, switch_top + 0.48)
-    lop_track = (switch_bar[0], switch_bar[0] + BUS_W)
-    lon_track = (lop_track[1] + TRACK_SPACE, lop_track[1] + TRACK_SPACE + BUS_W)
-    outp_track = (lon_track[1] + 0.6, lon_track[1] + 0.6 + OUT_BUS_W)
-    outn_track = (outp_track[1] + TRACK_SPACE, outp_track[1] + TRACK_SPACE + OUT_BUS_W)
-    ring_top = (outn_track[1] + 0.5, outn_track[1] + 0.5 + TAP_W)
+    out_near = (switch_bar[0], switch_bar[0] + OUT_BUS_W)
+    out_far = (out_near[1] + OUT_TRACK_SPACE, out_near[1] + OUT_TRACK_SPACE + OUT_BUS_W)
+    lo_near = (out_far[1] + GROUP_SPACE, out_far[1] + GROUP_SPACE + BUS_W)
+    lo_far = (lo_near[1] + TRACK_SPACE, lo_near[1] + TRACK_SPACE + BUS_W)
+    ring_top = (lo_far[1] + 0.5, lo_far[1] + 0.5 + TAP_W)
+
+    # each branch takes the far tracks west of the centre line and the near ones east of it
+    def lo_track(branch, x):
+        return lo_far if (branch == "P") == (x < centre) else lo_near
+
+    def out_track(branch, x):
+        return out_far if (branch == "P") == (x < centre) else out_near
 
     # substrate ring around both rows
     ring_bottom = vss_bus
@@ -137,24 +154,51 @@ def draw_mixer_core(layout):
     core.box(METAL2, left - 0.3, rfg_bus[0], right + 0.3, rfg_bus[1])
     span = [x for branch, x in columns if branch != "dummy"]
     bus_left, bus_right = span[0] + 0.4, span[-1] + trans_width - 0.4
-    for track in (lop_track, lon_track):
-        core.box(METAL2, bus_left, track[0], bus_right, track[1])
-    for track in (outp_track, outn_track):
-        core.box(METAL3, bus_left, track[0], bus_right, track[1])
+    out_left, out_right = span[0], span[-1] + trans_width
+    lo_feed = (centre - FEED_SPACE / 2, centre + FEED_SPACE / 2)
+
+    # LO tracks, exchanged at the centre line: LON steps on Metal2, LOP steps over it on Metal3
+    core.box(METAL2, bus_left, lo_far[0], centre - CROSS_STEP + 0.2, lo_far[1])
+    core.box(METAL2, centre - 0.15, lo_far[0], bus_right, lo_far[1])
+    core.box(METAL2, bus_left, lo_near[0], centre + 0.15, lo_near[1])
+    core.box(METAL2, centre - 0.15, lo_near[0], centre + 0.15, lo_far[1])
+    core.box(METAL2, centre + CROSS_STEP - 0.2, lo_near[0], bus_right, lo_near[1])
+    core.box(METAL3, lo_feed[0] - 0.15, sum(lo_far) / 2 - 0.15, centre + CROSS_STEP + 0.15, sum(lo_far) / 2 + 0.15)
+    core.box(METAL3, centre + CROSS_STEP - 0.15, sum(lo_near) / 2, centre + CROSS_STEP + 0.15, sum(lo_far) / 2)
+    core.via(METAL2, METAL3, centre + CROSS_STEP, sum(lo_near) / 2)
+
+    # output tracks, exchanged the same way: OUTN steps on Metal3, OUTP steps across it on Metal2
+    # (OUTP leaves its far track through the via stack of the last P strap west of the centre)
+    strap = centre - CENTRE_GAP / 2 - 0.15
+    assert UNIT_ORDER[units - 1] == "P", "a P unit stands just west of the centre line"
+    core.box(METAL3, out_left, out_far[0], strap + 0.15, out_far[1])
+    core.box(METAL3, centre - 0.15, out_far[0], out_right, out_far[1])
+    core.box(METAL3, out_left, out_near[0], centre + 0.15, out_near[1])
+    core.box(METAL3, centre - 0.15, out_near[0], centre + 0.15, out_far[1])
+    core.box(METAL3, centre + CROSS_STEP - 0.2, out_near[0], out_right, out_near[1])
+    core.box(METAL2, strap - 0.15, sum(out_near) / 2 - 0.15, strap + 0.15, sum(out_far) / 2)
+    core.box(METAL2, strap - 0.15, sum(out_near) / 2 - 0.15, centre + CROSS_STEP, sum(out_near) / 2 + 0.15)
+    core.via(METAL2, METAL3, centre + CROSS_STEP, sum(out_near) / 2)
 
     for branch, x in columns:
         if branch == "dummy":
-            # dummy: every terminal on VSS
+            # dummy: every terminal of both rows on VSS
             core.pcell("nmos", x, trans_y, w=f"{DUMMY_FINGERS * FINGER_W:g}u", l=f"{GATE_L}u", ng=DUMMY_FINGERS)
             core.box(GATPOLY, x + 0.34, gate_bar[0], x + 0.98, gate_bar[1])
             for strip in range(DUMMY_FINGERS + 1):
                 sx = x + 0.07 + strip * FINGER_PITCH
                 core.box(METAL1, sx, vss_bus[1] - 0.2, sx + 0.16, trans_y)
+                core.box(METAL1, sx, trans_y + FINGER_W, sx + 0.16, switch_y)
             core.via(GATPOLY, METAL1, x + 0.66, sum(gate_bar) / 2)
             core.box(METAL1, x + 0.58, vss_bus[1] - 0.2, x + 0.74, gate_bar[1])
+            core.pcell("nmos", x, switch_y, w=f"{DUMMY_FINGERS * SWITCH_FINGER_W:g}u", l=f"{GATE_L}u",
+                       ng=DUMMY_FINGERS)
+            core.box(GATPOLY, x + 0.34, switch_bar[0] - 0.01, x + 0.98, switch_bar[1])
+            core.via(GATPOLY, METAL1, x + 0.66, sum(switch_bar) / 2)
+            core.box(METAL1, x + 0.58, switch_top, x + 0.74, switch_bar[1])
             continue
 
-        # transconductor unit: strips 0, 2, 4 on VSS, 1 and 3 on the drain
+        # transconductor unit: even strips on VSS, odd strips on the drain
         core.pcell("nmos", x, trans_y, w=f"{TRANS_UNIT_FINGERS * FINGER_W:g}u", l=f"{GATE_L}u",
                    ng=TRANS_UNIT_FINGERS)
         core.box(GATPOLY, x + 0.34, gate_bar[0], x + 0.34 + (TRANS_UNIT_FINGERS - 1) * FINGER_PITCH + 0.13,
@@ -169,51 +213,44 @@ def draw_mixer_core(layout):
             core.box(METAL1, cx - 0.15, gate_bar[0] - 0.12, cx + 0.15, gate_bar[1] - 0.02)
             core.via(METAL1, METAL2, cx, gate_bar[0] + 0.05)
             core.box(METAL2, cx - 0.15, rfg_bus[0], cx + 0.15, gate_bar[0] + 0.15)
-            # drain strap up to the switch source
+
+            # drain strap straight up to the switch source, the unit's whole drain node
             core.box(METAL1, cx - 0.08, trans_y + FINGER_W, cx + 0.08, switch_y)
-            core.via(METAL1, METAL2, cx, bridge_y)
 
-        # join the unit's two straps, and no more, so that its drain node stays small
-        first_strap = x + 0.07 + FINGER_PITCH + 0.08
-        core.box(METAL2, first_strap - 0.145, bridge_y - 0.15,
-                 first_strap + (TRANS_UNIT_FINGERS - 2) * FINGER_PITCH + 0.145, bridge_y + 0.15)
-
-        # switch unit over the transconductor unit, source strips over its drain strips
-        sx0 = x + FINGER_PITCH
-        core.pcell("nmos", sx0, switch_y, w=f"{SWITCH_UNIT_FINGERS * FINGER_W:g}u", l=f"{GATE_L}u",
+        # switch unit over the transconductor unit, its source strips over the drain strips
+        core.pcell("nmos", x, switch_y, w=f"{SWITCH_UNIT_FINGERS * SWITCH_FINGER_W:g}u", l=f"{GATE_L}u",
                    ng=SWITCH_UNIT_FINGERS)
-        core.box(GATPOLY, sx0, switch_bar[0] - 0.01, sx0 + SWITCH_UNIT_FINGERS * FINGER_PITCH + 0.3,
-                 switch_bar[1])
-        lo_track = lop_track if branch == "P" else lon_track
-        for strip in range(0, SWITCH_UNIT_FINGERS + 1, 2):
-            cx = sx0 + 0.15 + strip * FINGER_PITCH
+        core.box(GATPOLY, x + 0.34, switch_bar[0] - 0.01,
+                 x + 0.34 + (SWITCH_UNIT_FINGERS - 1) * FINGER_PITCH + 0.13, switch_bar[1])
+        lo = lo_track(branch, x)
+        for strip in range(1, SWITCH_UNIT_FINGERS, 2):
+            cx = x + 0.07 + strip * FINGER_PITCH + 0.08
             core.via(GATPOLY, METAL1, cx, sum(switch_bar) / 2)
-            core.box(METAL1, cx - 0.15, switch_bar[0] + 0.02, cx + 0.15, lo_track[1] + 0.05)
-            core.via(METAL1, METAL2, cx, sum(lo_track) / 2)
-        out_track = outp_track if branch == "P" else outn_track
-        for strip in range(1, SWITCH_UNIT_FINGERS + 1, 2):
-            cx = sx0 + 0.07 + strip * FINGER_PITCH + 0.08
-            core.box(METAL1, cx - 0.08, switch_top, cx + 0.08, out_track[1])
-            core.via(METAL1, METAL3, cx, sum(out_track) / 2)
-            core.box(METAL2, cx - 0.15, sum(out_track) / 2 - 0.26, cx + 0.15, sum(out_track) / 2 + 0.26)
+            core.box(METAL1, cx - 0.15, switch_bar[0] + 0.02, cx + 0.15, switch_bar[1] + 0.05)
+            core.box(METAL1, cx - 0.08, switch_bar[1], cx + 0.08, lo[1])
+            core.via(METAL1, METAL2, cx, sum(lo) / 2)
+        out = out_track(branch, x)
+        for strip in range(0, SWITCH_UNIT_FINGERS + 1, 2):
+            cx = x + 0.07 + strip * FINGER_PITCH + 0.08
+            core.box(METAL1, cx - 0.08, switch_top, cx + 0.08, out[1])
+            core.via(METAL1, METAL3, cx, sum(out) / 2)
+            core.box(METAL2, cx - 0.15, sum(out) / 2 - 0.26, cx + 0.15, sum(out) / 2 + 0.26)
 
     # loads and filter capacitors above the ring, mirrored about the core's centre line
-    ring_east = ring_right + TAP_W
-    centre = ring_east / 2
-    x_p, x_n = centre - 5.0, centre + 5.0
+    cap_gap = FEED_SPACE + 2.0
+    x_p, x_n = centre - cap_gap / 2 - 3.5, centre + cap_gap / 2 + 3.5
     load_y = ring_top[1] + 1.3
     vdd_rail = (load_y + LOAD_L + 0.28 - 0.3, load_y + LOAD_L + 0.28 + 0.3)
     vss_rail = (vdd_rail[1] + 0.6, vdd_rail[1] + 1.6)
     tab_y = vss_rail[1] + 0.8
     cap_y = tab_y + 0.8
     cap_outline = FILTER_SIDE + 1.2
-    cap_gap = 3.0
     west = centre - cap_gap / 2 - cap_outline
     east = centre + cap_gap / 2 + cap_outline
-    for x_out, track, cap_x in ((x_p, outp_track, west + 0.6), (x_n, outn_track, centre + cap_gap / 2 + 0.6)):
+    for x_out, cap_x in ((x_p, west + 0.6), (x_n, centre + cap_gap / 2 + 0.6)):
         core.pcell("rppd", x_out - LOAD_W / 2, load_y, w=f"{LOAD_W:g}u", l=f"{LOAD_L:g}u", b=0)
-        core.via(METAL3, METAL4, x_out, sum(track) / 2)
-        core.box(METAL4, x_out - 0.15, sum(track) / 2, x_out + 0.15, tab_y)
+        core.via(METAL3, METAL4, x_out, sum(out_far) / 2)
+        core.box(METAL4, x_out - 0.15, sum(out_far) / 2, x_out + 0.15, tab_y)
         core.via(METAL1, METAL4, x_out, load_y - 0.28, columns=3)
         core.via(METAL1, METAL2, x_out, load_y + LOAD_L + 0.28, columns=3)
         core.pcell("cmim", cap_x, cap_y + 0.6, w=f"{FILTER_SIDE:g}u", l=f"{FILTER_SIDE:g}u")
@@ -229,19 +266,16 @@ def draw_mixer_core(layout):
         core.via(METAL1, METAL5, x_plate, sum(vss_rail) / 2, columns=2)
         core.box(METAL5, x_plate - 0.35, sum(vss_rail) / 2, x_plate + 0.35, cap_y + 1.0)
 
-    # LO feeds from the buffers above, down the channel between the capacitors
-    lo_feed = (centre - 1.0, centre + 1.0)
+    # LO feeds from the buffers above, down the channel between the capacitors to the far track
     top = cap_y + cap_outline
-    for x_feed, track in zip(lo_feed, (lop_track, lon_track)):
-        core.via(METAL2, METAL4, x_feed, sum(track) / 2)
-
-        # end both feeds level with the lower track, so that LOP and LON see equal wire
-        core.box(METAL4, x_feed - 0.15, sum(lop_track) / 2, x_feed + 0.15, top)
+    for x_feed in lo_feed:
+        core.via(METAL2, METAL4, x_feed, sum(lo_far) / 2)
+        core.box(METAL4, x_feed - 0.15, sum(lo_far) / 2, x_feed + 0.15, top)
 
     # gate bias feed and RFG top-up capacitor west of the ring
     rfg_y = sum(rfg_bus) / 2
     rg_x = -1.2 - RG_W
-    core.box(METAL2, -14.0, rfg_bus[0], left, rfg_bus[1])
+    core.box(METAL2, west, rfg_bus[0], left, rfg_bus[1])
     # keep the head off the axis, where the Q core's mirror image lies
     rg_head = rfg_bus[1] + 0.75
     core.pcell("rppd", rg_x, rg_head + 0.28, w=f"{RG_W:g}u", l=f"{RG_L:g}u", b=0)
@@ -249,7 +283,7 @@ def draw_mixer_core(layout):
     core.box(METAL2, rg_x + RG_W / 2 - 0.4, rfg_y, rg_x + RG_W / 2 + 0.4, rg_head)
     vbias_y = rg_head + 0.28 + RG_L + 0.28
     core.via(METAL1, METAL3, rg_x + RG_W / 2, vbias_y, columns=3)
-    core.box(METAL3, -14.0, vbias_y - 0.3, rg_x + RG_W / 2, vbias_y + 0.3)
+    core.box(METAL3, west, vbias_y - 0.3, rg_x + RG_W / 2, vbias_y + 0.3)
     crf_outline = RFG_CAP_SIDE + 1.2
     crf_x = rg_x - 1.2 - crf_outline
     crf_y = vbias_y + 1.5
@@ -261,9 +295,9 @@ def draw_mixer_core(layout):
     core.via(METAL1, METAL5, 0.39, crf_y + 2.35)
 
     geometry = {"rfg_bus": rfg_bus, "vbias_y": vbias_y, "vdd_rail": vdd_rail, "vss_rail": vss_rail,
-                "outp_track": outp_track, "outn_track": outn_track, "lo_feed": lo_feed, "top": top,
+                "outp_track": out_near, "outn_track": out_far, "lo_feed": lo_feed, "top": top,
                 "west": west, "east": east, "ring_y": (ring_bottom[0], ring_top[1]),
-                "bus_x": (bus_left, bus_right)}
+                "bus_x": (bus_left, bus_right), "out_x": (out_left, out_right)}
     return core, geometry
 
 
@@ -343,13 +377,19 @@ def draw_rf_core(layout, module):
     top.box(METAL3, 0, entry - 0.3, x_join, entry + 0.3)
     top.label(METAL3, "VBIAS", 1.0, entry)
 
-    # outputs east as matched pairs
+    # outputs east as matched pairs, spread apart once clear of the core's ring
     east = right + RING_CLEAR + RING_W
+    near, far = geometry["outp_track"], geometry["outn_track"]
+    spread = (OUT_PAIR_SPACE - (far[0] - near[1])) / 2
+    x_spread = mixer_x + geometry["out_x"][1] + 4.5
     for sign, (name_p, name_n) in ((1, ("IP", "IN")), (-1, ("QP", "QN"))):
-        for track, name in ((geometry["outp_track"], name_p), (geometry["outn_track"], name_n)):
+        for track, shift, name in ((near, -spread, name_p), (far, spread, name_n)):
             y0, y1 = sign * (track[0] + rfg_offset), sign * (track[1] + rfg_offset)
-            top.box(METAL3, mixer_x + geometry["bus_x"][1] - 0.5, y0, east, y1)
-            top.label(METAL3, name, east - 1.0, (y0 + y1) / 2)
+            y2, y3 = sign * (track[0] + shift + rfg_offset), sign * (track[1] + shift + rfg_offset)
+            top.box(METAL3, mixer_x + geometry["out_x"][1] - 0.5, y0, x_spread + OUT_BUS_W / 2, y1)
+            top.box(METAL3, x_spread - OUT_BUS_W / 2, min(y0, y2), x_spread + OUT_BUS_W / 2, max(y1, y3))
+            top.box(METAL3, x_spread - OUT_BUS_W / 2, y2, east, y3)
+            top.label(METAL3, name, east - 1.0, (y2 + y3) / 2)
 
     # supply ring, VSS on Metal1 and VDD on Metal2
     north = row + buffer.HEIGHT + RING_CLEAR + RING_W
@@ -406,8 +446,8 @@ def main():
         core.label(METAL3, "VBIAS", west + 0.3, geometry["vbias_y"])
         core.label(METAL4, "LOP", geometry["lo_feed"][0], geometry["top"] - 0.2)
         core.label(METAL4, "LON", geometry["lo_feed"][1], geometry["top"] - 0.2)
-        core.label(METAL3, "OUTP", geometry["lo_feed"][0], sum(geometry["outp_track"]) / 2)
-        core.label(METAL3, "OUTN", geometry["lo_feed"][0], sum(geometry["outn_track"]) / 2)
+        core.label(METAL3, "OUTP", geometry["out_x"][1] - 0.3, sum(geometry["outp_track"]) / 2)
+        core.label(METAL3, "OUTN", geometry["out_x"][1] - 0.3, sum(geometry["outn_track"]) / 2)
         core.label(METAL2, "VDD", west + 0.3, sum(geometry["vdd_rail"]) / 2)
         core.label(METAL1, "VSS", west + 0.3, sum(geometry["vss_rail"]) / 2)
     out.parent.mkdir(parents=True, exist_ok=True)
