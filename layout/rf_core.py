@@ -163,12 +163,14 @@ def draw_mixer_core(layout):
     core.box(METAL2, bus_left, lo_near[0], centre + 0.15, lo_near[1])
     core.box(METAL2, centre - 0.15, lo_near[0], centre + 0.15, lo_far[1])
     core.box(METAL2, centre + CROSS_STEP - 0.2, lo_near[0], bus_right, lo_near[1])
-    core.box(METAL3, lo_feed[0] - 0.15, sum(lo_far) / 2 - 0.15, centre + CROSS_STEP + 0.15, sum(lo_far) / 2 + 0.15)
+    core.box(METAL3, lo_feed[0] - 0.15, sum(lo_far) / 2 - 0.15, centre + CROSS_STEP + 0.15,
+             sum(lo_far) / 2 + 0.15)
     core.box(METAL3, centre + CROSS_STEP - 0.15, sum(lo_near) / 2, centre + CROSS_STEP + 0.15, sum(lo_far) / 2)
     core.via(METAL2, METAL3, centre + CROSS_STEP, sum(lo_near) / 2)
 
     # output tracks, exchanged the same way: OUTN steps on Metal3, OUTP steps across it on Metal2
-    # (OUTP leaves its far track through the via stack of the last P strap west of the centre)
+    # OUTP leaves its far track through the via stack of the P unit's strap next to the centre,
+    # because a via of its own would overlap that stack.
     strap = centre - CENTRE_GAP / 2 - 0.15
     assert UNIT_ORDER[units - 1] == "P", "a P unit stands just west of the centre line"
     core.box(METAL3, out_left, out_far[0], strap + 0.15, out_far[1])
@@ -222,6 +224,7 @@ def draw_mixer_core(layout):
                    ng=SWITCH_UNIT_FINGERS)
         core.box(GATPOLY, x + 0.34, switch_bar[0] - 0.01,
                  x + 0.34 + (SWITCH_UNIT_FINGERS - 1) * FINGER_PITCH + 0.13, switch_bar[1])
+        # gate contact over the source strip, strap up to the LO track
         lo = lo_track(branch, x)
         for strip in range(1, SWITCH_UNIT_FINGERS, 2):
             cx = x + 0.07 + strip * FINGER_PITCH + 0.08
@@ -229,6 +232,7 @@ def draw_mixer_core(layout):
             core.box(METAL1, cx - 0.15, switch_bar[0] + 0.02, cx + 0.15, switch_bar[1] + 0.05)
             core.box(METAL1, cx - 0.08, switch_bar[1], cx + 0.08, lo[1])
             core.via(METAL1, METAL2, cx, sum(lo) / 2)
+        # drain strips up to the output track
         out = out_track(branch, x)
         for strip in range(0, SWITCH_UNIT_FINGERS + 1, 2):
             cx = x + 0.07 + strip * FINGER_PITCH + 0.08
