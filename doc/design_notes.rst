@@ -544,8 +544,10 @@ row (0.61 and 0.64 dB). The imbalance was nearly the same at every code (0.27 dB
 sigma at mid codes), so it came from the RF core rather than from the bias. The RF
 core layout notes trace it to the transconductors' length mismatch, and with one
 instance a drawn unit the extracted core meets the row (``signoff sim
-signoff/seaquad.toml dac --corner tt``, 20 samples). The phase is printed now because
-an I/Q phase trim is planned.
+signoff/seaquad.toml dac --corner tt``, 20 samples). With the gate fringe restored the
+row misses again, whether the transconductors are two or four units a branch, because
+at code 0 the threshold offset sets the spread (RF core layout notes). The phase is
+printed now because an I/Q phase trim is planned.
 
 Noise estimate
 --------------
@@ -887,6 +889,124 @@ the whole core, and with ``signoff sim signoff/seaquad.toml convert --corner tt`
   without the fit, and 7.804, 1.334 and 0.217 dB over one period without it, where code 0
   read 0.06 dB higher than with it. The trim probes only choose the code.
 
+- **Switch row symmetry (review item W5).** On the first drawn core the LOP straps
+  ended on the lower of the two LO tracks and the LON straps crossed it to the upper one,
+  OUTN's taps crossed OUTP's track, and the switch row had no end dummies. Read with
+  ``python3 -m seaquad.coupling`` from the merged netlist of that core, IP coupled
+  0.893 fF to LOIP and 0.458 fF to LOIN, and IN 1.449 fF to LOIN and 0.216 fF to LOIP,
+  so the two outputs differed by 62 % on the same side and 112 % on the opposite one.
+  The units now run in the order P N N P N P P N, which is its own mirror image with P
+  and N exchanged, and both pairs of tracks change places at the centre line. West of
+  it P takes the far track of each pair and N the near one, and east of it the other
+  way round. LON and OUTN step across on their own layer, and LOP and OUTP pass them on
+  the layer above or below. Two units of each branch therefore cross the other gate's
+  near track with their straps, and two do not. Dummy switches stand over the end
+  dummies of the transconductor row. ``signoff sim signoff/rf_core.toml coupling`` now
+  reads 1.419 and 1.383 fF from IP and IN to their own gates and 0.252 and 0.261 fF to
+  the opposite ones, 3.3 % apart (row lo_coupling_match, at most 10 %). The crossovers
+  are the only parts that are not mirror images, and they set the 3.3 %.
+- **Wiring of the switch gates and outputs.** The target was under 12 fF of Magic's
+  wiring capacitance on each switch gate and under 10 fF on each output, and neither is
+  met. The steps below were judged by ``make layout`` and the sums of the capacitors
+  of ``build/extracted/rf_core.spice``, or by scratch Magic extractions of the same
+  flattened layout with the deck that signoff uses, which give the same sums. The
+  mismatch is that of the coupling bench.
+
+  ====  ==========================================================  =========  =========  ========
+  Step  Layout                                                      LOIP, fF   IP, fF     Mismatch
+  ====  ==========================================================  =========  =========  ========
+  0     first drawn core, two units a branch                        15.0       17.0       112 %
+  1     four units a branch, LO tracks next to the switches, the    16.5       20.0       10.1 %
+        tracks of each pair exchanged at the centre, 0.4 um apart
+  2     output tracks next to the switches, LO tracks beyond them   16.9       18.9       12.6 %
+  3     LOP's crossover on the far LO track, feeds 3 um apart       16.3       18.8       4.1 %
+  4     IP and IN spread 3 um apart east of the core                16.3       17.1       4.1 %
+  5     tracks and the two groups 1.0 um apart, LO tracks 0.2 um    15.1       15.5       3.3 %
+        and output tracks 0.3 um wide, feeds 5 um apart, units
+        0.5 um apart (1.0 um at the centre)
+  ====  ==========================================================  =========  =========  ========
+
+  Scratch extractions with one part left out at a time split the figures of step 5 as
+  follows. Of the 15.1 fF on LOIP, 7.7 fF lies in the LO buffer cell and its stub to the
+  feed (2.85 fF of it to the buffer's own RAIL and 1.04 fF to its first stage's
+  output), 2.3 fF on the feed between the filter capacitors, and 5.1 fF on the
+  row's tracks, straps and crossover (1.25 fF of it to IP and 0.97 fF to LOIN). Of the
+  15.5 fF on IP, 4.4 fF lies at the filter capacitor's plate edges and its TopMetal1 tab
+  (0.67 fF of it to the LO buffer's rail capacitor above), 2.5 fF between the switches'
+  drain and source strips inside the devices, 1.7 fF on the run to the east edge, and
+  7.0 fF on the row's tracks, taps, tab and load heads. The gate target would leave
+  4.3 fF for a feed past two 22 um capacitors and one track along eight units, and the
+  output target 3.2 fF once the capacitor and the switch strips are counted. Meeting
+  them needs the filter capacitors out of the LO feed's path with the buffers moved
+  down to the switch row, a smaller filter capacitor, and a smaller LO driver, which is
+  a new floorplan rather than a change of the switch row.
+- **Transconductors in four units a branch (review item W2).** Each branch's
+  transconductor is now four instances of two 4 um fingers (8u) and its switch four
+  instances of two 3 um fingers (6u), each pair on a drain node of its own (DP1 to DP4,
+  DN1 to DN4), at the same total widths and bias. The kit's 2 nm length offset, drawn
+  once an instance, then averages over eight instances a core instead of four. The
+  dac bench's 20 fixed-seed samples (``signoff sim signoff/seaquad.toml dac --corner tt
+  -j 2``, extracted core with the restored fringe) were run on the core with two units a
+  branch and on this one. Each cell gives the mean, sigma, mean + 3 sigma and the worst
+  sample, and the last rows the sigma of Q less I at one code.
+
+  ========================  ==============================  ==============================
+  Figure                    Two units a branch              Four units a branch
+  ========================  ==============================  ==============================
+  iq_gain_db                0.208, 0.150, 0.657, 0.547      0.234, 0.189, 0.800, 0.713
+  iq_phase_deg              0.858, 0.471, 2.27, 1.94        0.787, 0.521, 2.35, 2.16
+  bb_offset_mv              3.24, 1.52, 7.82, 6.77          3.20, 1.86, 8.77, 8.00
+  step_db                   1.149, 0.120, 1.509, 1.431      1.107, 0.134, 1.510, 1.413
+  Q less I, code 0, dB      0.248                           0.261
+  Q less I, code 8, dB      0.131                           0.125
+  Q less I, code 15, dB     0.117                           0.093
+  ========================  ==============================  ==============================
+
+  The split does not bring iq_gain_mismatch under 0.5 dB, and the row misses in both
+  runs (one sample over in the first, two in the second). Its figure is the largest
+  gain ratio over the 16 codes, which lies at code 0 in 12 and 15 of the 20 samples and
+  in every sample over 0.5 dB. There the transconductors run near weak inversion and
+  their threshold offset sets the gain. The kit scales that offset by gate area
+  (3.9 mV um over the root of W L), so eight 8u units carry the same 1.35 mV a core as
+  four 16u units, and no split can reduce it. The length term that the split halves
+  shows at the top codes, where the sigma at code 15 fell from 0.117 to 0.093 dB. A
+  sigma from 20 samples is known to about 16 %, so the code-0 figures of the two runs
+  agree. Closing the row needs more transconductor gate area at the same current
+  density, or more current at code 0, which moves the input match or the DAC, and
+  neither was tried. The first DAC step also misses dac_step_mismatch in both runs (4
+  and 5 samples over 1.2 dB), because its nominal value rose from 0.92 to 1.114 dB when
+  the merge began to restore the gate fringe. On this core it reads 1.013 dB (span 7.324
+  against 7.525 dB, ``--samples 0`` on both cores).
+
+  The other figures of the change, at tt on the extracted core: ``signoff sim
+  signoff/seaquad.toml convert --corner tt`` reads 5.777 and 5.777 dB for I and Q
+  (5.729 and 5.737 dB before), and ``signoff sim signoff/rf_core.toml core --corner
+  tt`` 7.331 and 7.310 dB (7.282 and 7.262 dB). Each drain node carries 1.71 fF of
+  wiring at a quarter of the branch current, against 3.6 fF at half of it, and 12.0 fF
+  with its devices against 23.5 fF (model bench at tt, AC current into the node), so a
+  branch carries 48.0 fF against 47.0 fF. The model's gain error at tt is 0.156 dB
+  (0.116 dB before). The 16 added instances cost 14 % of the dac bench's CPU time
+  (41.0 against 36.0 minutes of user time for the 21 runs).
+- **Slips found while drawing the new row.** LVS (through ``make layout``) and DRC
+  (``signoff run signoff/rf_core.toml --only drc,lvs``) found these, each fixed before
+  the next step:
+
+  - The output tracks began 0.4 um inside the first unit, as the LO tracks do, so the
+    outer drain strip of the end switch units missed the track, and LVS found five
+    devices on each LO net where the schematic has four. The output tracks now span every unit's outer strips.
+  - With the feeds 5 um apart, the far LO track ended at its feed, 0.25 um short of the
+    strap of the P unit next to the centre, whose gate was then open. The track now
+    ends at the crossover.
+  - OUTP's crossover via, 0.6 um from the centre, overlapped the via stack of the P
+    strap 0.05 um away (V2.a). With the units 0.5 um apart the strap moved to 0.2 um from
+    it (V2.b) and its pad to 0.1 um from OUTN's step (M3.b). The two middle units are now
+    1.0 um apart, and OUTP leaves its far track through that strap's own via stack.
+  - The RFG and VBIAS stubs began at a fixed 14 um west of the ring, which the wider
+    core moved past, and LVS found the Rg ends apart from RFG and VBIAS. They begin at
+    the core's west edge now.
+  - With the filter capacitors 2 um further apart, the TopMetal1 tabs lay half over the
+    top plates' edges (TM1.a). The loads and tabs now stand 3.5 um beyond the channel.
+
 Reasons moved out of the netlists
 ---------------------------------
 
@@ -895,7 +1015,8 @@ sizes, which stood in their comments until now, is kept here.
 
 - **Switch density.** The switches run at 17 uA/um (gm/ID 11.5) at 0.4 mA. Their lower
   1/gm refills the drain node sooner after each LO edge, which flattens the gain over
-  the bands, and their 4 um fingers match the transconductor's for the layout.
+  the bands. A unit of two 3 um fingers stands over each transconductor unit of two 4 um
+  fingers, so that its source strip meets the transconductor's drain strip.
 - **Load value.** 525 ohm is low enough that every process corner trims to code 5 to
   7, where the transconductor current keeps the band tilt small.
 - **RFG top-up.** 28 fF a core, with the four gates and the drawn RFG wiring (about

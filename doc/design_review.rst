@@ -159,9 +159,11 @@ README and the design notes.
        node after every LO edge.
      - medium
      - Each unit of a transconductor has its switch unit directly over its
-       fingers, with 4 um fingers in both, and the two share a drain node of
-       their own: a 1.0 um strap and a 1.3 um bridge, 3.6 fF a unit in the
+       fingers, and the two share a drain node of their own, a 1.0 um strap
+       from the transconductor's drain strip to the switch's source strip. With
+       four units a branch each node carries 1.7 fF of wiring in the
        extraction. Joining the units across the row had cost 1.07 dB at code 0
        on the extracted core, so the DAC's offset current went up one finger.
      - gain, gain_trim, dac_step and dac_span on the extracted core at every
-       corner, and the DP1, DP2, DN1 and DN2 capacitance in the design notes.
+       corner, and the DP1 to DP4 and DN1 to DN4 capacitance in the design
+       notes.

@@ -77,9 +77,14 @@ The RF core (Cblk, both mixer cores and the four LO buffers) is drawn by
 `layout/rf_core.py` with IHP's PCells, and the LO buffer cell by `layout/lo_buffer.py`.
 The I core lies above the RF axis and the Q core is its mirror image below it. The RF pin
 and Cblk sit at the west edge on the axis, and the RFG buses of both cores meet on it. In
-each core the two transconductors are drawn as units A B B A with a dummy at each end,
-each switch unit sits directly over its own transconductor unit on a drain strap of
-1.0 um, and the loads and filter capacitors lie beyond the switches. The LO buffers of I
+each core the transconductors are drawn as eight units of two 4 um fingers, four a
+branch, in the order P N N P N P P N with a dummy at each end. Each switch unit of two
+3 um fingers stands directly over its own transconductor unit, its source joined to the
+transconductor's drain by a 1.0 um strap, and dummy switches stand over the end dummies.
+The output tracks and, beyond them, the LO tracks run along the switches, each pair
+exchanged at the centre line. The unit order reads as its own mirror image with P and N
+exchanged, so the straps and tracks of LOP and OUTP are the mirror images of those of LON
+and OUTN. The loads and filter capacitors lie beyond the switches. The LO buffers of I
 (LO0, LO180) sit at the north edge and those of Q (LO90, LO270) at the south edge, each
 pair mirrored about the core's centre line, so every LO path has the same length and
 layers. The outputs leave at the east edge as matched pairs, and VSS (Metal1) and VDD
@@ -94,15 +99,20 @@ below. Magic extracts
 every finger as a device of its own, which the kit's model gives the gate fringe of a
 whole device, so `make layout` merges the fingers of each schematic instance and both
 configurations simulate that netlist (design notes). The extracted wiring against the
-schematic's estimates of the first cut, read from `build/extracted/rf_core.spice` as `make layout` writes it:
+schematic's estimates of the first cut, read from `build/extracted/rf_core.spice` as `make layout` writes it
+(Magic's capacitors only, without the gate fringe that the merge restores):
 
 | Net | Estimate | Extracted |
 |---|---|---|
-| RFG | 22 fF | 39.7 fF (the top-up capacitor is 28 fF a core to match) |
+| RFG | 22 fF | 40.1 fF (the top-up capacitor is 28 fF a core to match) |
 | each LO pin | 15 fF | 5.3 fF |
-| each switch gate (LOIP, LOIN) | 9 fF | 15.0 and 15.9 fF |
-| each transconductor drain node (DP1, DP2, DN1, DN2) | 3 fF | 3.6 fF |
-| each mixer output to the east edge | 6 fF | 17.0 and 17.5 fF |
+| each switch gate (LOIP, LOIN) | 9 fF | 15.1 and 15.0 fF, 7.7 fF of it in the LO buffer cell and its feed stub |
+| each transconductor drain node (DP1 to DP4, DN1 to DN4) | 3 fF a branch | 1.7 fF a unit, at a quarter of the branch current |
+| each mixer output to the east edge | 6 fF | 15.5 fF, 4.4 fF of it at the filter capacitor's plate edges |
+
+The coupling bench of `signoff/rf_core.toml` prints the wiring capacitance from each
+mixer output to each switch gate of its core, and the row `lo_coupling_match` holds IP and
+IN (QP and QN) to within 10 % of each other, to the same-side gate and to the opposite one.
 
 ## Results
 
