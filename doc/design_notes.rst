@@ -920,7 +920,7 @@ the whole core, and with ``signoff sim signoff/seaquad.toml convert --corner tt`
         tracks of each pair exchanged at the centre, 0.4 um apart
   2     output tracks next to the switches, LO tracks beyond them   16.9       18.9       12.6 %
   3     LOP's crossover on the far LO track, feeds 3 um apart       16.3       18.8       4.1 %
-  4     IP and IN spread 3 um apart east of the core                16.3       17.1       4.1 %
+  4     IP and IN spread 3 um apart east of the core                16.3       17.1       4.4 %
   5     tracks and the two groups 1.0 um apart, LO tracks 0.2 um    15.1       15.5       3.3 %
         and output tracks 0.3 um wide, feeds 5 um apart, units
         0.5 um apart (1.0 um at the centre)
@@ -975,8 +975,8 @@ the whole core, and with ``signoff sim signoff/seaquad.toml convert --corner tt`
   density, or more current at code 0, which moves the input match or the DAC, and
   neither was tried. The first DAC step also misses dac_step_mismatch in both runs (4
   and 5 samples over 1.2 dB), because its nominal value rose from 0.92 to 1.114 dB when
-  the merge began to restore the gate fringe. On this core it reads 1.013 dB (span 7.324
-  against 7.525 dB, ``--samples 0`` on both cores).
+  the merge began to restore the gate fringe. On this core it reads 1.013 dB against
+  1.114 dB, and the span 7.324 against 7.525 dB (the nominal run of each bench).
 
   The other figures of the change, at tt on the extracted core: ``signoff sim
   signoff/seaquad.toml convert --corner tt`` reads 5.777 and 5.777 dB for I and Q
