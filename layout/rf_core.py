@@ -22,7 +22,7 @@ SWITCH_FINGERS = 6         # each switch, in units of SWITCH_UNIT_FINGERS over t
 SWITCH_UNIT_FINGERS = 3
 DUMMY_FINGERS = 2
 LOAD_W, LOAD_L = 2.0, 3.75
-FILTER_SIDE = 21.0
+FILTER_SIDE = 14.0
 RG_W, RG_L = 2.0, 2.1
 RFG_CAP_SIDE = 4.25
 
@@ -36,6 +36,7 @@ BUS_W = 0.3                # DP, DN, LO and output buses
 OUT_BUS_W = 0.5
 RFG_BUS_W = 0.6
 TRACK_SPACE = 0.4
+BUS_WEST = -14.0           # west end of the RFG bus and the VBIAS line, beyond the top-up capacitor
 
 # top level, um
 CBLK_SIDE = 36.5
@@ -241,7 +242,7 @@ def draw_mixer_core(layout):
     # gate bias feed and RFG top-up capacitor west of the ring
     rfg_y = sum(rfg_bus) / 2
     rg_x = -1.2 - RG_W
-    core.box(METAL2, -14.0, rfg_bus[0], left, rfg_bus[1])
+    core.box(METAL2, BUS_WEST, rfg_bus[0], left, rfg_bus[1])
     # keep the head off the axis, where the Q core's mirror image lies
     rg_head = rfg_bus[1] + 0.75
     core.pcell("rppd", rg_x, rg_head + 0.28, w=f"{RG_W:g}u", l=f"{RG_L:g}u", b=0)
@@ -249,7 +250,7 @@ def draw_mixer_core(layout):
     core.box(METAL2, rg_x + RG_W / 2 - 0.4, rfg_y, rg_x + RG_W / 2 + 0.4, rg_head)
     vbias_y = rg_head + 0.28 + RG_L + 0.28
     core.via(METAL1, METAL3, rg_x + RG_W / 2, vbias_y, columns=3)
-    core.box(METAL3, -14.0, vbias_y - 0.3, rg_x + RG_W / 2, vbias_y + 0.3)
+    core.box(METAL3, BUS_WEST, vbias_y - 0.3, rg_x + RG_W / 2, vbias_y + 0.3)
     crf_outline = RFG_CAP_SIDE + 1.2
     crf_x = rg_x - 1.2 - crf_outline
     crf_y = vbias_y + 1.5
@@ -260,9 +261,10 @@ def draw_mixer_core(layout):
     core.box(METAL5, crf_x + crf_outline - 0.5, crf_y + 2.0, 0.7, crf_y + 2.7)
     core.via(METAL1, METAL5, 0.39, crf_y + 2.35)
 
+    # place the core by its west edge, which the buses set once the filter capacitors are narrow
     geometry = {"rfg_bus": rfg_bus, "vbias_y": vbias_y, "vdd_rail": vdd_rail, "vss_rail": vss_rail,
                 "outp_track": outp_track, "outn_track": outn_track, "lo_feed": lo_feed, "top": top,
-                "west": west, "east": east, "ring_y": (ring_bottom[0], ring_top[1]),
+                "west": min(west, BUS_WEST - 0.22), "east": east, "ring_y": (ring_bottom[0], ring_top[1]),
                 "bus_x": (bus_left, bus_right)}
     return core, geometry
 
