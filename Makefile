@@ -5,13 +5,13 @@ CORNER ?= tt
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := convert gain trim p1db s11 wake powerdown baseband dac startup lostart noise headroom
+BENCHES := convert gain trim p1db s11 wake powerdown baseband dac startup lostart noise headroom reach
 
 GDS := build/gds/rf_core.gds
 EXTRACTED := build/extracted/rf_core_fingers.spice
 OSDI := build/model/seaquad.osdi
 
-.PHONY: all deps gmid test layout gds signoff check convert pending crossings clean core datasheet model model-bench $(BENCHES)
+.PHONY: all deps gmid test layout gds signoff check convert pending crossings pin-capacitance clean core datasheet model model-bench $(BENCHES)
 
 all: check
 
@@ -73,6 +73,17 @@ check: gmid test layout model
 # (JOBS=3 caps the simulations that run at once)
 crossings: deps layout
 	signoff run $(if $(JOBS),-j $(JOBS)) crossings/crossings.toml
+
+# S11 at every corner against the capacitance at the RF pin, outside CI
+# (PIN_FF lists the capacitances in fF, JOBS=2 caps the simulations that run at once)
+# The sweep must reach past the limit, so signoff's verdict on it is not the result.
+comma := ,
+space := $(subst x, ,x)
+PIN_FF ?= 0 100 125 150 175
+pin-capacitance: deps layout
+	-signoff sim $(if $(JOBS),-j $(JOBS)) crossings/pin_capacitance.toml s11 \
+	  --at cpin=$(subst $(space),$(comma),$(strip $(addsuffix e-15,$(PIN_FF)))) --out build/pin_capacitance
+	$(VENV)/bin/python -m seaquad.pin build/pin_capacitance/spec/values.csv
 
 # one bench at one corner, for example make gain CORNER=slow_cold
 $(BENCHES): deps layout model

@@ -15,6 +15,10 @@ Ven ens 0 {vdd}
 .control
 save v(rfp) v(rfs)
 tran 2p 30n 0 8p
+let coil_nh = @lcoil[inductance] * 1e9
+let coil_ohm = @rcoil[resistance]
+let pin_ff = @cpin[capacitance] * 1e15
+echo "s11: coil $&coil_nh nH with $&coil_ohm ohm, $&pin_ff fF at the pin"
 wrdata s11_band0.txt v(rfp) v(rfs)
 
 * middle band

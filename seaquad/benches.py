@@ -16,9 +16,20 @@ TRIM_TEMP = 27.0
 TRAN = "tran 2p {stop} 0 10p"
 OUTPUTS = ("v(bbip)-v(bbin)", "v(bbqp)-v(bbqn)")
 
+# baseband tones of the gain bench, the tester's and one near the edge of a 528 MHz channel
+EDGE_TONE_HZ = 250e6
+GAIN_TONES_HZ = (TONE_HZ, EDGE_TONE_HZ)
+
 # resampling grid for the baseband DFT
 # the grid must resolve twice the highest LO, or LO feedthrough aliases into the tone bin
 GRID_HZ = 2 * max(BANDS_HZ)
+
+# baseband reach, a comb of tones from the tester tone up at the untrimmed code
+# Each tone lies on the 50 MHz grid of the 20 ns window, 5 dB under the tester level, so that
+# the comb of 23 tones stays far from compression.
+REACH_TONES_HZ = tuple(TONE_HZ + 50e6 * index for index in range(23))
+REACH_DBM = RF_DBM - 5
+REACH_DROPS_DB = (1.0, 3.0)
 
 # P1dB staircase
 STAIR_DBM = (-30, -25, -20, -17.5, -15, -10, -7.5, -5, -2.5, 0, 2.5, 5)
@@ -35,6 +46,17 @@ WAKE_LO_HZ = 3.432e9
 
 def rf_tone(p_dbm, freq):
     return f"Vrf rfs 0 dc 0 sin(0 {measure.available_voc(p_dbm):.9g} {freq:.9g})"
+
+
+def rf_tones(p_dbm, lo_hz, tones, phases_deg=None):
+    """RF sources in series, one at lo_hz plus each baseband tone, each of p_dbm available."""
+    if len(tones) == 1 and phases_deg is None:
+        return rf_tone(p_dbm, lo_hz + tones[0])
+    phases_deg = [0.0] * len(tones) if phases_deg is None else phases_deg
+    nodes = ["rfs"] + [f"rf{index}" for index in range(1, len(tones))] + ["0"]
+    return "\n".join(f"Vrf{index} {nodes[index]} {nodes[index + 1]} dc 0 "
+                     f"sin(0 {measure.available_voc(p_dbm):.9g} {lo_hz + tone:.9g} 0 0 {phase:.6g})"
+                     for index, (tone, phase) in enumerate(zip(tones, phases_deg)))
 
 
 def en_high():
@@ -55,25 +77,31 @@ def _nodes(expression):
     return re.findall(r"[vi]\([a-z0-9_.]+\)", expression)
 
 
-def detrended_tone(t, v, freq, start, stop, lo_hz=None):
+def detrended_tone(t, v, freq, start, stop, lo_hz=None, beside=()):
     """Phasor at freq on top of a straight-line drift (the AC coupling still recovers).
 
     With lo_hz, the LO and RF feedthrough and the LO's second harmonic are fitted out too,
-    which lets a window of one baseband period read the tone.
+    which lets a window of one baseband period read the tone. The baseband tones in beside,
+    and with lo_hz their RF feedthrough, are fitted out as well.
     """
-    others = () if lo_hz is None else (lo_hz, lo_hz + freq, 2 * lo_hz)
+    others = [] if lo_hz is None else [lo_hz, lo_hz + freq, 2 * lo_hz]
+    for other in beside:
+        others += [other] if lo_hz is None else [other, lo_hz + other]
     return measure.tone_on_ramp(t, v, freq, start, stop, highest=GRID_HZ, others=others)
 
 
-def path_gains(t, paths, p_dbm, start, stop, tone=TONE_HZ, lo_hz=None):
+def path_gains(t, paths, p_dbm, start, stop, tone=TONE_HZ, lo_hz=None, beside=()):
     """Conversion gain in dB of each differential baseband waveform."""
-    return [measure.conversion_gain_db(abs(detrended_tone(t, v, tone, start, stop, lo_hz)), p_dbm)
+    return [measure.conversion_gain_db(abs(detrended_tone(t, v, tone, start, stop, lo_hz, beside)), p_dbm)
             for v in paths]
 
 
-def tone_gains(folder, p_dbm, start, stop, columns=2, lo_hz=None):
+def tone_gains(folder, p_dbm, start, stop, columns=2, lo_hz=None, tones=(TONE_HZ,)):
+    """[I, Q] gains in dB at each baseband tone, each read with the others fitted out, and the data."""
     data = measure.read_wrdata(folder / "out.txt", columns)
-    return path_gains(data[0], data[1:3], p_dbm, start, stop, lo_hz=lo_hz), data
+    gains = [path_gains(data[0], data[1:3], p_dbm, start, stop, tone, lo_hz,
+                        [other for other in tones if other != tone]) for tone in tones]
+    return gains, data
 
 
 def check_bias(folder):
@@ -88,16 +116,25 @@ def check_bias(folder):
     raise MeasureError("no VBIAS sample in the log")
 
 
-def converted(corner, name, code, lo_hz, vdd=None, temp=None, extra_saves=(), stop=RUN_S, tran=TRAN):
-    """Gains of I and Q in dB, and the data, from one run from the operating point."""
+def converted_tones(corner, name, code, lo_hz, tones, vdd=None, temp=None, extra_saves=(), stop=RUN_S, tran=TRAN,
+                    p_dbm=RF_DBM, phases_deg=None):
+    """[I, Q] gains in dB at each baseband tone, and the data, from one run from the operating point."""
     params = {"code": code, "flo": lo_hz}
     saves = OUTPUTS + tuple(extra_saves)
-    folder = simulate(corner, name, params, rf_tone(RF_DBM, lo_hz + TONE_HZ) + "\n" + en_high(),
+    folder = simulate(corner, name, params, rf_tones(p_dbm, lo_hz, tones, phases_deg) + "\n" + en_high(),
                       control(stop, saves, tran=tran), vdd=vdd, temp=temp)
     check_bias(folder)
-    gains, data = tone_gains(folder, RF_DBM, SETTLE_S, stop, len(saves), lo_hz=lo_hz)
-    print(f"{name}: code {code}, LO {lo_hz / 1e9:.3f} GHz, I {gains[0]:.3f} dB, Q {gains[1]:.3f} dB", flush=True)
+    gains, data = tone_gains(folder, p_dbm, SETTLE_S, stop, len(saves), lo_hz=lo_hz, tones=tones)
+    for tone, pair in zip(tones, gains):
+        print(f"{name}: code {code}, LO {lo_hz / 1e9:.3f} GHz, {tone / 1e6:g} MHz, I {pair[0]:.3f} dB, "
+              f"Q {pair[1]:.3f} dB", flush=True)
     return gains, data
+
+
+def converted(corner, name, code, lo_hz, vdd=None, temp=None, extra_saves=(), stop=RUN_S, tran=TRAN):
+    """Gains of I and Q in dB at the tester tone, and the data, from one run from the operating point."""
+    gains, data = converted_tones(corner, name, code, lo_hz, (TONE_HZ,), vdd, temp, extra_saves, stop, tran)
+    return gains[0], data
 
 
 def trim_search(corner, name):
@@ -134,17 +171,23 @@ def trimmed_code(corner):
 def gain():
     corner = Corner()
     code = trimmed_code(corner)
-    gains = []
+    tester, edge = [], []
     idd = None
     for lo_hz in BANDS_HZ:
-        band, data = converted(corner, f"band{lo_hz / 1e9:.3f}", code, lo_hz, extra_saves=("i(vdd)",))
-        gains += band
+        (band, band_edge), data = converted_tones(corner, f"band{lo_hz / 1e9:.3f}", code, lo_hz, GAIN_TONES_HZ,
+                                                  extra_saves=("i(vdd)",))
+        tester += band
+        edge += band_edge
         if lo_hz == max(BANDS_HZ):
             t, current = data[0], data[3]
             window = (t >= SETTLE_S) & (t <= RUN_S)
             idd = abs(float(np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])))
-    measure.print_figure("gain_db", measure.worst(gains, "min"))
+
+    # gain at the tester tone, then the channel edge against it, over I, Q and the bands
+    measure.print_figure("gain_db", measure.worst(tester, "min"))
     measure.print_figure("idd_ma", idd * 1e3)
+    measure.print_figure("gain_250_db", measure.worst(edge, "min"))
+    measure.print_figure("flatness_db", measure.largest_difference(tester, edge))
 
 
 # centre of the gain_trim window, apart from the tester target
@@ -189,6 +232,30 @@ def trim():
         measure.print_figure(f"trim_q_{label}_db", band_gains[lo_hz][1])
     measure.print_figure("gain_trim_db", farthest_from_centre(band_gains))
     measure.print_figure("gain_untrimmed_db", float(np.mean(results[UNTRIMMED_CODE])))
+
+
+def schroeder_phases(count):
+    """Phases in degrees that keep the crest factor of a comb of count equal tones low."""
+    return [(-180.0 * index * (index - 1) / count) % 360.0 for index in range(count)]
+
+
+def reach():
+    corner = Corner()
+    phases = schroeder_phases(len(REACH_TONES_HZ))
+    edges = {drop: [] for drop in REACH_DROPS_DB}
+    for lo_hz in BANDS_HZ:
+        gains, _ = converted_tones(corner, f"reach{lo_hz / 1e9:.3f}", UNTRIMMED_CODE, lo_hz, REACH_TONES_HZ,
+                                   p_dbm=REACH_DBM, phases_deg=phases)
+
+        # each path's curve from the tester tone up
+        for path, curve in zip("IQ", zip(*gains)):
+            found = [measure.band_edge(REACH_TONES_HZ, curve, drop) for drop in REACH_DROPS_DB]
+            for drop, edge in zip(REACH_DROPS_DB, found):
+                edges[drop].append(edge / 1e6)
+            print(f"reach: LO {lo_hz / 1e9:.3f} GHz, {path} " + ", ".join(
+                f"{drop:g} dB down at {edge / 1e6:.0f} MHz" for drop, edge in zip(REACH_DROPS_DB, found)), flush=True)
+    for drop in REACH_DROPS_DB:
+        measure.print_figure(f"reach_{drop:g}db_mhz", measure.worst(edges[drop], "min"))
 
 
 def staircase_source(lo_hz):
@@ -255,7 +322,7 @@ def wake():
     measure.print_figure("wake_ns", measure.worst([value * 1e9 for value in times], "max"))
 
 
-BENCHES = {"gain": gain, "trim": trim, "p1db": p1db, "wake": wake}
+BENCHES = {"gain": gain, "trim": trim, "p1db": p1db, "wake": wake, "reach": reach}
 
 
 def main():

@@ -202,7 +202,9 @@ def tone_on_ramp(t, v, freq, t_start, t_stop, highest=None, step=None, others=()
     freq, grid, samples = _whole_periods(t, v, freq, t_start, t_stop, highest, step, "tone on ramp")
     count = grid.size
     others = [_positive(other, "other frequency") for other in others]
-    if any(abs(other - freq) * (grid[-1] - grid[0]) < 1 for other in others):
+    # A tone a whole bin away is orthogonal over the window, so only a nearer one is refused
+    window = count * (grid[1] - grid[0])
+    if any(abs(other - freq) * window < 1 - 1e-9 for other in others):
         raise MeasureError("tone on ramp: another frequency lies within one bin of the tone")
     if others and max(others) > (freq if highest is None else _positive(highest, "highest")):
         raise MeasureError("tone on ramp: another frequency lies above the resampling grid's highest")
@@ -340,6 +342,51 @@ def worst(values, sense):
     if any(math.isnan(number) for number in numbers):
         raise MeasureError(f"worst: {numbers} holds a NaN")
     return min(numbers) if sense == "min" else max(numbers)
+
+
+def largest_difference(first, second):
+    """Largest |second - first| over pairs of values taken in order, such as two tones' gains."""
+    pairs = []
+    for name, values in (("first", first), ("second", second)):
+        try:
+            numbers = [float(value) for value in values]
+        except (TypeError, ValueError):
+            raise MeasureError(f"largest difference: the {name} values {values!r} are not all numbers") from None
+        if not all(math.isfinite(number) for number in numbers):
+            raise MeasureError(f"largest difference: the {name} values {numbers} are not all finite")
+        pairs.append(numbers)
+    if not pairs[0] or len(pairs[0]) != len(pairs[1]):
+        raise MeasureError(f"largest difference: {len(pairs[0])} values against {len(pairs[1])}")
+    return max(abs(b - a) for a, b in zip(*pairs))
+
+
+def band_edge(freqs, gains_db, drop_db):
+    """Frequency at which the gain first falls drop_db under its value at the first frequency.
+
+    The frequencies rise, and the crossing is interpolated linearly between the two points
+    that bracket it.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    gains = np.asarray(gains_db, dtype=float)
+    drop = _positive(drop_db, "drop_db")
+    if freqs.ndim != 1 or gains.ndim != 1 or freqs.size != gains.size:
+        raise MeasureError(f"band edge: {freqs.size} frequencies against {gains.size} gains")
+    if freqs.size < 2:
+        raise MeasureError("band edge: fewer than 2 points")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(gains))):
+        raise MeasureError("band edge: a frequency or gain is not finite")
+    if np.any(np.diff(freqs) <= 0):
+        raise MeasureError("band edge: the frequencies do not rise")
+
+    # Find the first point under the reference less the drop
+    target = float(gains[0]) - drop
+    below = np.nonzero(gains <= target)[0]
+    if below.size == 0:
+        raise MeasureError(f"band edge: the gain never falls {drop:g} dB under {gains[0]:.4g} dB "
+                           f"up to {freqs[-1]:.6g} Hz")
+    index = int(below[0])
+    fraction = (gains[index - 1] - target) / (gains[index - 1] - gains[index])
+    return float(freqs[index - 1] + fraction * (freqs[index] - freqs[index - 1]))
 
 
 def wake_time(t, vdiff, t_en, freq, gain_target_amplitude, settled_offset,

@@ -409,7 +409,9 @@ def kit_devices(corner):
 
 def bias(corner):
     """VBIAS, VCM and VSF of the bias generator at every code."""
-    body = "Ven ens 0 {vdd}\nXbias en t0 t1 t2 t3 vbias vcm vsf wake enl vdd 0 bias_gen"
+    # Ground the RF source as the other block decks do. Without the macro the board's RF port
+    # floats, and ngspice found it singular with some coil values.
+    body = "Vrf rfs 0 0\nVen ens 0 {vdd}\nXbias en t0 t1 t2 t3 vbias vcm vsf wake enl vdd 0 bias_gen"
     steps = []
     for code in range(16):
         steps += [f"alterparam code={code}", "reset", "op", echo(f"vbias{code}", "v(vbias)")]

@@ -211,7 +211,7 @@ def test_board_figures_of_the_evaluation_board():
     board = datasheet.board_figures(ROOT)
     print(board)
     assert board["lo_dbm"] == pytest.approx(0.0, abs=1e-9)
-    assert board["coil_nh"] == pytest.approx(3.0)
+    assert board["coil_nh"] == pytest.approx(3.3)
     assert board["coil_q"] == pytest.approx(10.0)
     assert (board["load_kohm"], board["load_pf"], board["rf_ohm"]) == pytest.approx((10.0, 1.0, 50.0))
 
@@ -220,7 +220,7 @@ def test_a_board_without_its_coil_fails(tmp_path):
     (tmp_path / "benches").mkdir()
     for path in (ROOT / "benches").glob("*.inc"):
         (tmp_path / "benches" / path.name).write_text(path.read_text())
-    assert datasheet.board_figures(tmp_path)["coil_nh"] == pytest.approx(3.0)
+    assert datasheet.board_figures(tmp_path)["coil_nh"] == pytest.approx(3.3)
     text = (ROOT / "benches/fixture.inc").read_text()
     (tmp_path / "benches/fixture.inc").write_text(re.sub(r"(?m)^\.param lcoil=.*$", "", text))
     with pytest.raises(DatasheetError, match="lcoil"):

@@ -344,3 +344,70 @@ def test_tone_on_ramp_refuses_bad_other_frequencies(others):
     wave = np.cos(2 * np.pi * 100e6 * time)
     with pytest.raises(MeasureError):
         measure.tone_on_ramp(time, wave, 100e6, 0, 20e-9, highest=8.976e9, others=others)
+
+
+def test_tone_on_ramp_separates_tones_one_bin_apart():
+    time = uneven_times(31e-9, 8e-12)
+    wave = 0.02 * np.cos(2 * np.pi * 100e6 * time + 0.4) + 0.01 * np.cos(2 * np.pi * 150e6 * time - 1.1)
+    wave = wave + 0.5 + 1e6 * time
+    first = measure.tone_on_ramp(time, wave, 100e6, 10e-9, 30e-9, highest=8.976e9, others=(150e6,))
+    second = measure.tone_on_ramp(time, wave, 150e6, 10e-9, 30e-9, highest=8.976e9, others=(100e6,))
+    assert abs(first) == pytest.approx(0.02, rel=1e-3) and np.angle(first) == pytest.approx(0.4, abs=2e-3)
+    assert abs(second) == pytest.approx(0.01, rel=1e-3) and np.angle(second) == pytest.approx(-1.1, abs=2e-3)
+
+    # under a bin apart the two tones can't be told apart
+    with pytest.raises(MeasureError):
+        measure.tone_on_ramp(time, wave, 100e6, 10e-9, 30e-9, highest=8.976e9, others=(140e6,))
+
+
+# Flatness and band edge
+
+def test_largest_difference_in_both_orders():
+    tester, edge = [5.2, 4.9, 4.4], [4.9, 4.7, 3.6]
+    assert measure.largest_difference(tester, edge) == pytest.approx(0.8)
+    assert measure.largest_difference(tester[::-1], edge[::-1]) == pytest.approx(0.8)
+
+    # a rise counts as much as a fall
+    assert measure.largest_difference([4.0, 5.0], [4.1, 6.5]) == pytest.approx(1.5)
+    assert measure.largest_difference([5.0, 4.0], [6.5, 4.1]) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("first, second", [
+    ([], []), ([5.0, 4.0], [4.5]), ([5.0, math.nan], [4.5, 4.0]), ([5.0, "garbled"], [4.5, 4.0]),
+    ([5.0, None], [4.5, 4.0]), (None, [4.5]),
+])
+def test_largest_difference_refuses_bad_values(first, second):
+    with pytest.raises(MeasureError):
+        measure.largest_difference(first, second)
+
+
+def one_pole_db(freqs, pole):
+    return -10 * np.log10(1 + (np.asarray(freqs) / pole) ** 2)
+
+
+def test_band_edge_of_a_single_pole():
+    # against the gain at 100 MHz, a 600 MHz pole is 1 dB down at 325 MHz and 3 dB down at 615 MHz
+    freqs = np.arange(100e6, 1250e6, 50e6)
+    gains = 5.0 + one_pole_db(freqs, 600e6)
+    assert measure.band_edge(freqs, gains, 1.0) == pytest.approx(325.3e6, abs=2e6)
+    assert measure.band_edge(freqs, gains, 3.0) == pytest.approx(614.6e6, abs=3e6)
+
+
+def test_band_edge_takes_the_first_fall():
+    freqs = [100e6, 200e6, 300e6, 400e6, 500e6]
+    assert measure.band_edge(freqs, [5.0, 5.5, 4.5, 3.0, 4.8], 1.0) == pytest.approx(1e9 / 3)
+    assert measure.band_edge(freqs, [5.0, 3.0, 4.5, 5.5, 4.8], 1.0) == pytest.approx(150e6)
+
+
+@pytest.mark.parametrize("freqs, gains, drop", [
+    ([100e6, 200e6, 300e6], [5.0, 5.2, 5.5], 1.0),
+    ([100e6, 200e6, 300e6], [5.0, 4.5, 4.1], 1.0),
+    ([100e6, 300e6, 200e6], [5.0, 4.5, 3.0], 1.0),
+    ([100e6, 200e6], [5.0, math.nan], 1.0),
+    ([100e6, 200e6, 300e6], [5.0, 4.0], 1.0),
+    ([100e6], [5.0], 1.0),
+    ([100e6, 200e6, 300e6], [5.0, 4.5, 3.0], -1.0),
+])
+def test_band_edge_refuses_undecided_or_malformed_curves(freqs, gains, drop):
+    with pytest.raises(MeasureError):
+        measure.band_edge(freqs, gains, drop)

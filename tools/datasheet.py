@@ -620,15 +620,17 @@ def read_waveform(path, columns):
         raise DatasheetError(str(error)) from None
 
 
-def tone_gain_pair(folder, stop, columns, lo_hz):
-    """I and Q conversion gains of one run from the operating point, as benches.converted reads them."""
+def tone_gain_pair(folder, stop, columns, lo_hz, tones=(bench_run.TONE_HZ,)):
+    """I and Q conversion gains at the first tone of one run from the operating point, as
+    benches.converted_tones reads them, with the gains at every tone after them."""
     try:
-        gains, data = benches.tone_gains(folder, bench_run.RF_DBM, bench_run.SETTLE_S, stop, columns, lo_hz=lo_hz)
+        gains, data = benches.tone_gains(folder, bench_run.RF_DBM, bench_run.SETTLE_S, stop, columns, lo_hz=lo_hz,
+                                         tones=tones)
     except MeasureError as error:
         raise DatasheetError(f"{folder}: {error}") from None
     if abs(data[0][-1] - stop) > 1e-12:
         raise DatasheetError(f"{folder}: the run ends at {data[0][-1]:.6g} s, not {stop:.6g} s")
-    return gains
+    return gains[0] if len(tones) == 1 else gains
 
 
 def deck_code(folder):
@@ -652,15 +654,17 @@ def dac_gains(folder, options):
     return gains
 
 
-def band_gains(folder, columns, stop=bench_run.RUN_S):
-    """{lo_hz: (I, Q)} of the band runs in a command bench's folder."""
+def band_gains(folder, columns, stop=bench_run.RUN_S, tones=(bench_run.TONE_HZ,)):
+    """{lo_hz: (I, Q)} of the band runs in a command bench's folder, or with several tones
+    {lo_hz: ((I, Q) of each tone)}."""
     result = {}
     for lo_hz in bench_run.BANDS_HZ:
         matches = sorted(folder.glob(f"*_band{lo_hz / 1e9:.3f}"))
         if len(matches) > 1:
             raise DatasheetError(f"{folder}: {len(matches)} runs at {lo_hz / 1e9:.3f} GHz")
         if matches:
-            result[lo_hz] = tuple(tone_gain_pair(matches[0], stop, columns, lo_hz))
+            gains = tone_gain_pair(matches[0], stop, columns, lo_hz, tones)
+            result[lo_hz] = tuple(gains) if len(tones) == 1 else tuple(tuple(pair) for pair in gains)
     return result
 
 
@@ -867,11 +871,16 @@ class Sheet:
         progress("reading the gain bench's bands")
         self.bands = {}
         trimmed = {self.process(where): entry[0] for where, entry in self.trims.items()}
+        edge = self.printed("gain.gain_250_db")
         for where, value in self.printed("gain.gain_db").items():
             folder = self.folder("gain", where)
-            bands = band_gains(folder, 3)
-            if set(bands) != set(bench_run.BANDS_HZ):
+            both = band_gains(folder, 3, tones=benches.GAIN_TONES_HZ)
+            if set(both) != set(bench_run.BANDS_HZ):
                 raise DatasheetError(f"{folder}: not every band was converted")
+            bands = {lo_hz: pairs[0] for lo_hz, pairs in both.items()}
+            if where not in edge:
+                raise DatasheetError(f"{folder}: the gain bench printed no gain_250_db at {where}")
+            agree("gain_250", where, min(min(pairs[1]) for pairs in both.values()), edge[where], 0.002)
 
             # check the code against the trim bench's on the same models
             codes = {deck_code(one_folder(folder, f"*_band{lo_hz / 1e9:.3f}")) for lo_hz in bands}
