@@ -1086,3 +1086,205 @@ Other findings of the model bench:
   sim`` run). The model is therefore not accurate at a quarter of the branch current,
   where the drain node's refill and the triode region that the quasi-static gm misses
   dominate.
+
+Channel edge
+------------
+
+A 528 MHz channel carries subcarriers up to about 252 MHz in baseband, so the gain bench
+converts a 250 MHz tone beside the tester tone in each band run (both at -30 dBm, each read
+with the other and its RF feedthrough fitted out). Row gain_250 holds the gain at 250 MHz
+to 2 dB and row flatness holds the magnitude of gain at 250 MHz less gain at 100 MHz to 1 dB, both over I,
+Q and the three bands at every corner (review case W1). Every figure below is on the
+extracted core with the other blocks as schematics.
+
+With the 21 um filter capacitors (0.66 pF a side) the flatness row missed: 1.37 dB at tt
+and 1.80 dB at slow_hot (``signoff sim signoff/seaquad.toml gain --corner C``, coil
+3.0 nH). The filter was then resized in scratch copies of the extracted netlist, each run
+with the code forced to 6 (``SIGNOFF_TRIMMED=6``) and the 3.0 nH coil:
+
+=============  ==============================  ==============================
+Filter side    gain and flatness at slow_hot   model error at fast_hot (3.3 nH)
+=============  ==============================  ==============================
+21 um          4.26 dB, 1.80 dB                0.005 dB
+15 um          4.40 dB, 0.87 dB                0.21 dB
+14 um          4.29 dB, 0.78 dB (3.3 nH)       0.28 dB
+13 um          4.27 dB, 0.69 dB (3.3 nH)       0.36 dB
+12 um          4.33 dB, 0.60 dB                0.49 dB
+10 um          4.21 dB, 0.47 dB
+=============  ==============================  ==============================
+
+The 100 MHz gain falls below 15 um, and at fast_hot the transistors fall away from
+the model (``signoff sim ... model --corner fast_hot``). A scratch copy of the convert deck
+at fast_hot that also saved the mixer outputs and the follower gates shows why. From 21 to
+12 um the conversion to the mixer outputs rose from 6.77 to 6.92 dB and to the follower
+gates from 6.55 to 6.69 dB, but to the pins it fell from 4.88 to 4.55 dB. The LO ripple at
+each mixer output grew from 16.6 to 44.0 mV, and each follower must slew its 1 pF pin load
+on it with a sink of about 0.5 mA, which is about what 20 mV at 4 GHz asks. The follower
+then compresses, the more so at the higher supply, and the model, whose follower gain comes
+from an AC run with the LO stopped, does not see it. The locked row model_gain (0.5 dB)
+and the flatness row pull the size in opposite directions, and 14 um leaves 0.22 dB on the
+first and 0.19 dB on the second. Filtering at the follower gates, or a second RC section
+between the load and the core's output, would lift both limits, but both change blocks
+that this work did not touch.
+
+The load's own capacitance puts the pole, from r_load and c_load of the model bench, at
+810 MHz at tt, 640 MHz at slow_cold and 1.05 GHz at fast_hot, against about 390 and
+310 MHz before.
+
+The datasheet's baseband reach comes from the reach bench (``signoff sim
+signoff/seaquad.toml reach --corner tt``). It converts a comb of 23 RF tones at LO + 100 MHz
+to LO + 1.2 GHz in 50 MHz steps, each at -35 dBm with Schroeder phases, at code 8 in each
+band, reads each tone with the others fitted out, and interpolates where the gain first
+falls 1 dB and 3 dB under its value at 100 MHz. The source is a transistor run on the
+extracted core, so it holds the input match at LO + f, the output pole and the followers.
+It costs about 38 s of CPU. With 14 um the worst band (4.488 GHz) reaches 317 MHz within
+1 dB and 565 MHz within 3 dB, and 3.432 GHz reaches 357 and 619 MHz. With a largest step
+of 4 ps instead of 10 ps the figures read 2 to 3 % higher (368 and 652 MHz with 12 um),
+so the bench's step is kept and errs low.
+
+Input match and coil tolerance
+------------------------------
+
+On the netlist with every finger's fringe, S11 with the 3.0 nH coil read -9.06, -8.64,
+-8.41 and -9.66 dB at tt, slow_cold, slow_hot and fast_hot, worst at the 3.192 GHz tone
+every time, and -21.5 dB at 4.728 GHz at slow_hot (``signoff sim signoff/seaquad.toml s11
+--corner C``). A scratch script took the impedance at the RF pin from these runs (the port
+impedance less the coil and its series loss) and put other coils and pin capacitances in
+front of it. It reproduces the runs within 0.01 dB (coil 2.85 nH at slow_hot: -8.08 dB run,
+-8.09 dB computed). Its figures, worst over the four corners:
+
+======  ====================  ===================  ================  ==============
+Coil    S11, coil +-5 %       with 100 fF at pin   largest pin cap   band tilt
+======  ====================  ===================  ================  ==============
+2.8 nH  -7.69 dB              -9.46 dB             233 fF            -0.12 dB
+3.0 nH  -8.09 dB              -10.27 dB            208 fF            -0.04 dB
+3.3 nH  -8.70 dB              -8.52 dB             168 fF            +0.09 dB
+3.6 nH  -9.31 dB              -7.01 dB             126 fF            +0.25 dB
+3.8 nH  -8.95 dB              -6.20 dB             97 fF             +0.37 dB
+======  ====================  ===================  ================  ==============
+
+The tilt is the computed gate voltage at 3.532 GHz less that at 4.588 GHz at slow_hot. On the
+bare pin the match centres on the bands near 3.7 nH, where the band edges read alike, but
+there a pad of 100 fF already breaks -7 dB and the tilt rises by 0.3 dB. Pad and ESD
+capacitance pulls the match down in frequency, so 3.3 nH (a standard value) was taken as
+the coil that does best over the coil tolerance and 0 to 100 fF at the pin together. An RFG
+top-up 20 fF smaller in all lowered the tilt by only 0.03 dB and cost 0.27 dB of S11 over the coil
+tolerance, so it stayed 4.25 um.
+
+The board's coil is ``lcoil_nominal`` times ``coil_scale`` with Q 10 at 3.96 GHz, and rows
+s11_coil_low and s11_coil_high run the s11 bench with ``at = {coil_scale = 0.95}`` and
+``1.05``. signoff writes the corner's parameters both ahead of the deck and after it, and
+ngspice keeps the last ``.param`` of a name, so the row's value overrides the fixture's.
+The s11 deck echoes the coil it simulated (``s11: coil 3.135 nH with 7.80032 ohm, 0 fF at
+the pin``). The Python benches write their own decks with the board after the header, so
+an ``--at`` on the coil does not reach them. The two rows add eight s11 runs to CI, about
+5 core-minutes at 37 s a run.
+
+With 3.3 nH and the 14 um filter (``signoff sim signoff/seaquad.toml s11 --corner
+tt,slow_cold,slow_hot,fast_hot``):
+
+=================  ======  =========  ========  ========
+Row                tt      slow_cold  slow_hot  fast_hot
+=================  ======  =========  ========  ========
+s11, dB            -9.81   -9.37      -9.08     -10.49
+s11_coil_low, dB   -9.41   -8.98      -8.72     -10.04
+s11_coil_high, dB  -10.21  -9.76      -9.44     -10.92
+=================  ======  =========  ========  ========
+
+The worst tone is still 3.192 GHz, now with -16.7 dB at 4.728 GHz (slow_hot).
+
+``make pin-capacitance JOBS=2`` sweeps a board capacitance ``cpin`` from the RF pin to VSS
+over 0, 100, 125, 150 and 175 fF at the four corners (``crossings/pin_capacitance.toml``,
+the s11 bench, outside CI) and ``seaquad.pin`` interpolates where the worst corner crosses
+-7 dB. The worst S11 read -9.08, -9.32, -8.28, -7.38 and -6.62 dB, the last three at
+fast_hot, so S11 meets -7 dB with up to 163 fF at the pin (nominal coil). signoff's verdict
+on the sweep is FAIL by design, because its largest values must miss.
+
+Band tilt after the changes
+---------------------------
+
+The trim bench (``signoff sim signoff/seaquad.toml trim --corner C``) with the 14 um
+filter and the 3.3 nH coil:
+
+=========  ====  ============  ============  ============  =========
+Models     Code  3.432 GHz     3.96 GHz      4.488 GHz     gain_trim
+=========  ====  ============  ============  ============  =========
+tt         7     5.39, 5.40    5.27, 5.27    4.87, 4.87    5.40
+ss         5     5.09, 5.09    4.90, 4.89    4.41, 4.41    4.41
+ff         7     5.02, 5.02    4.96, 4.95    4.60, 4.60    4.60
+=========  ====  ============  ============  ============  =========
+
+The untrimmed gain reads 5.69, 6.32 and 5.34 dB. On the ss models code 5 lies 0.21 dB under
+the 5.1 dB target and code 6 0.25 dB over it, so the search keeps code 5, and at code 5 the
+high band lies 0.68 dB under 3.96 GHz. That leaves 0.16 dB to the window's floor, against
+0.45 dB in the last CI run. With the 12 um filter the same models trimmed to code 6 and read
+5.48, 5.34 and 4.90 dB, because the smaller capacitor also flattens the bands. The coil
+accounts for about 0.15 dB of the tilt (computed gate voltage, table above). A tester
+target of 5.15 dB would centre the present tilt in the window, but the DAC's step is
+changing, so the target was left at 5.1 dB.
+
+Rows after the channel edge and match changes
+---------------------------------------------
+
+Single runs of ``signoff sim signoff/seaquad.toml BENCH --corner C --samples 0`` (and
+``signoff/rf_core.toml core``) on the extracted core with the 14 um filter and the 3.3 nH
+coil. No mismatch sample was run.
+
+=====================  =======  =========  ========  ========
+Row                    tt       slow_cold  slow_hot  fast_hot
+=====================  =======  =========  ========  ========
+gain, dB               4.87     4.07       3.77      3.97
+gain_250, dB           4.25     3.28       3.01      3.48
+flatness, dB           0.64     0.81       0.78      0.49
+p1db, dBm              -0.9     -2.4       -2.6      0.4
+sink_headroom, V       0.365    0.251      0.334     0.408
+model_gain, dB         0.11     0.01       0.07      0.28
+iip3, dBm              0.70     -0.01      2.03      1.74
+core_gain, dB          7.30                7.21      6.32
+dac_span, dB           7.39     7.12       7.21      7.16
+dac_step, dB           1.12     0.98       1.01      1.32
+dac_monotonic, dB      0.26     0.24       0.23      0.23
+wake, ns               76.3     96.3       95.0      63.8
+bias_startup, ns       30.7     39.8       39.1      32.1
+lo_startup, ns         2.5      4.3        4.3       1.8
+idd_off, uA            0.23     0.14       0.31      2.61
+hp_corner, MHz         1.68     1.06       1.40      2.81
+nf (estimate), dB      13.49    12.52      14.45     14.81
+pin_min (headroom), V  0.436    0.341      0.404     0.469
+=====================  =======  =========  ========  ========
+
+convert_typ reads 5.68 dB at tt with quad_phase 90.05 degrees, and the active current
+6.72 mA. P1dB fell by about 2 dB from the last CI run, most of it from the follower's
+slewing on the larger LO ripple, and stays 12 dB over its limit.
+
+- **dac_step at fast_hot.** The first step (code 0 to 1) reads 1.32 dB at fast_hot, over
+  the 1.2 dB limit. It is not caused by these changes: the same bench on the 21 um filter
+  with the 3.0 nH coil, on the netlist with every finger's fringe, reads 1.29 dB (code 0 at
+  -0.28 dB, code 1 at 1.02 dB), and 1.33 dB with the 3.3 nH coil. The last CI run, before
+  the fringe was restored, read 0.98 dB. It is left to the DAC's resizing.
+- **Crossings.** ``signoff sim -j 2 crossings/crossings.toml gain`` (ss at code 5, ff at
+  code 7): gain, gain_250 and flatness read 2.92, 2.39 and 0.54 dB at fast_hot_low, 3.53,
+  2.73 and 0.83 dB at fast_hot_wcs, and at least 3.21, 2.73 dB and at most 0.52 dB at the
+  other four. The crossings configuration now holds the gain_250 and flatness rows, and its
+  ff corners the code 7 that the trim bench finds.
+
+Layout and benches
+------------------
+
+- **Narrow filter capacitors moved the core into Cblk.** The top level placed each mixer
+  core by its west edge, which the filter capacitors set. With 12 um capacitors that edge
+  moved 9 um east while the RFG bus still ran to x = -14 um, so the cores slid over Cblk:
+  DRC found Via2 to Via4 and TopMetal1 spacing errors on the axis and LVS found RF shorted
+  to VSS. The core's west edge is now the further west of the capacitors and the bus end
+  (``BUS_WEST``), and ``signoff run signoff/rf_core.toml --only drc,lvs`` passes with
+  either size. The core is 19,801 um2 against 21,265 um2.
+- **Model bench singular with the 3.3 nH coil.** The bias deck of the model bench holds the
+  board without the macro and had no RF source, so the chain from the RF source node
+  through the coil floated. ngspice solved it with 3.0 nH and reported a singular matrix at
+  ``rfp`` with 3.3 nH, which failed the bench at every corner. The deck now grounds the RF
+  source, as the other block decks do.
+- **Tones one bin apart refused.** ``tone_on_ramp`` refused another frequency within one
+  bin of the tone, measuring the bin over the resampled grid's first to last point, which
+  is one sample short of the window. Tones exactly 50 MHz apart in a 20 ns window were
+  therefore refused, although they are orthogonal over it. The check now uses the window's
+  length, and a test reads two tones one bin apart.

@@ -8,7 +8,9 @@ simulated in either reading. V1 to V6 come from a review of the first cut
 ran the project's decks with the code, LO or corner changed. Each case held for the
 plan or the design as written. Both were fixed as shown, no limit was eased, and the
 last column names the run that now covers the case. R6's and V5's figures are in the
-README and the design notes.
+README and the design notes. W1 and W4 come from a review of the drawn core, which read
+its netlists, layout script and extractions and ran the project's benches with one value
+changed.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +101,7 @@ README and the design notes.
      - high
      - The trim bench converts the three band centres at the trimmed code and
        judges the value of I or Q farthest from 5 dB. The band tilt came down
-       through the input match (3.0 nH coil, an RFG top-up of 28 fF a core beside
+       through the input match (a 3.0 nH coil, 3.3 nH since W4, an RFG top-up of 28 fF a core beside
        the drawn wiring), a first LO
        stage twice as wide, a 24 um switch, and a 525 ohm load that lets every
        process corner trim to code 5 to 7, where the tilt is small. The
@@ -165,3 +167,30 @@ README and the design notes.
        on the extracted core, so the DAC's offset current went up one finger.
      - gain, gain_trim, dac_step and dac_span on the extracted core at every
        corner, and the DP1, DP2, DN1 and DN2 capacitance in the design notes.
+   * - W1
+     - The LO filter (about 525 ohm with 0.66 pF on each mixer output) put a pole
+       near 390 MHz at tt and 310 MHz at the slow corners, while a 528 MHz channel
+       carries subcarriers up to about 252 MHz in baseband. A 240 MHz tone
+       converted 1.1 to 1.6 dB under the 100 MHz tone, and no bench looked above
+       100 MHz.
+     - high
+     - The filter capacitors are 14 um a side (0.29 pF), which puts the pole near
+       810 MHz at tt and 640 MHz at slow_cold. Smaller ones pass enough LO ripple
+       for the followers to slew on it into the pin load, which costs gain that
+       the model does not see. The gain bench converts a 250 MHz tone beside the
+       tester tone, and the reach bench gives the 1 dB and 3 dB reach at tt.
+     - gain_250 and flatness at every corner and at the crossings, reach_1db and
+       reach_3db at tt (stretch), and p1db, sink_headroom and model_gain.
+   * - W4
+     - S11 was worst at slow_hot, always at the 3.192 GHz tone, with -15.9 dB at
+       4.728 GHz, so the match was centred high. A coil 5 % low, or pad and ESD
+       capacitance at the pin, took it towards -7 dB, and no row held either.
+     - medium
+     - The coil is 3.3 nH, chosen for the coil tolerance and 0 to 100 fF at the
+       pin together, since a match centred on the bare pin (about 3.7 nH) fails
+       -7 dB with 100 fF and tilts the gain 0.3 dB further. The largest pin
+       capacitance that meets -7 dB at every corner, 163 fF, comes from
+       make pin-capacitance and is recorded in the design notes.
+     - s11_coil_low and s11_coil_high (coil_scale 0.95 and 1.05) at every
+       corner, gain_trim at the three process corners, and make
+       pin-capacitance outside CI.

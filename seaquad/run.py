@@ -43,7 +43,7 @@ TRIM_LO_HZ = _STIMULUS["flo_test"]
 TONE_HZ = _STIMULUS["ftone"]
 RF_DBM = _STIMULUS["prf"]
 UNTRIMMED_CODE = int(_STIMULUS["code_untrimmed"])
-# 0.1 dB over the 5 dB window centre, since 4.488 GHz converts about 0.3 dB under 3.96 GHz
+# 0.1 dB over the 5 dB window centre, since 4.488 GHz converts 0.35 to 0.5 dB under 3.96 GHz
 TARGET_DB = 5.1
 BANDS_HZ = (3.432e9, 3.96e9, 4.488e9)
 

@@ -365,6 +365,20 @@ def test_band_gains_of_a_run_that_ends_early_fail(tmp_path):
         datasheet.band_gains(tmp_path, 2)
 
 
+def test_band_gains_of_the_two_tone_gain_bench(tmp_path):
+    from test_gain_bench import two_tone_file
+    known = {lo_hz: [(5.2 - index * 0.3, 5.1 - index * 0.3), (4.6 - index * 0.4, 4.5 - index * 0.4)]
+             for index, lo_hz in enumerate(bench_run.BANDS_HZ)}
+    for index, (lo_hz, gains) in enumerate(known.items()):
+        folder = tmp_path / f"{index + 5:02d}_band{lo_hz / 1e9:.3f}"
+        folder.mkdir()
+        two_tone_file(folder / "out.txt", lo_hz, gains)
+    bands = datasheet.band_gains(tmp_path, 3, tones=benches.GAIN_TONES_HZ)
+    for lo_hz, gains in known.items():
+        for read, expected in zip(bands[lo_hz], gains):
+            assert read == pytest.approx(expected, abs=0.01)
+
+
 def test_wake_width_of_a_known_pulse(tmp_path):
     t = np.arange(0, 200e-9, 0.1e-9)
     wake = np.where(t < post.START_FIRST_S + 60e-9, 1.2, 0.0)

@@ -37,7 +37,7 @@ applied at its pins as static levels, so no OpenROAD flow applies to it.
 | VSS | supply | 0 V | ground |
 | EN | input | CMOS, VDD high | enable; low cuts every current path and holds the BB pins at VSS |
 | T3 to T0 | input | CMOS, static | gain trim code, T3 the most significant bit; gain rises with the code |
-| RF | input | 50 ohm source through an off-core 3.0 nH coil | single-ended RF input, AC coupled inside |
+| RF | input | 50 ohm source through an off-core 3.3 nH coil | single-ended RF input, AC coupled inside; S11 meets -7 dB with up to 163 fF of pad and ESD capacitance at the pin |
 | LO0, LO90, LO180, LO270 | input | 0 dBm each from 50 ohm, sine | LO in four phases, AC coupled inside |
 | BBIP, BBIN | output | source follower, into 10 kohm and 1 pF each | I baseband, differential |
 | BBQP, BBQN | output | source follower, into 10 kohm and 1 pF each | Q baseband, differential |
@@ -67,6 +67,7 @@ library imports) and matplotlib (for the datasheet's plots) into `build/venv` (t
 | `make core CORNER=C` | the RF core's own row (`signoff/rf_core.toml`) at one corner |
 | `make datasheet RUN=DIR` | the generated blocks and plots of `doc/datasheet.rst` (the layout picture among them) and the results table below, from the run in the clone `DIR` (this checkout by default) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, through `crossings/crossings.toml`, which CI does not run (`JOBS=3` caps the runs at once) |
+| `make pin-capacitance` | S11 at every corner with pad and ESD capacitance at the RF pin (`PIN_FF` lists the values in fF), through `crossings/pin_capacitance.toml`, and the largest capacitance that meets -7 dB; CI does not run it |
 | `make clean` | removes `build/` |
 
 `.ci/run` installs what is missing and runs `make check`.
@@ -100,9 +101,9 @@ schematic's estimates of the first cut, read from `build/extracted/rf_core.spice
 |---|---|---|
 | RFG | 22 fF | 39.7 fF (the top-up capacitor is 28 fF a core to match) |
 | each LO pin | 15 fF | 5.3 fF |
-| each switch gate (LOIP, LOIN) | 9 fF | 15.0 and 15.9 fF |
+| each switch gate (LOIP, LOIN) | 9 fF | 14.3 and 15.1 fF |
 | each transconductor drain node (DP1, DP2, DN1, DN2) | 3 fF | 3.6 fF |
-| each mixer output to the east edge | 6 fF | 17.0 and 17.5 fF |
+| each mixer output to the east edge | 6 fF | 15.9 and 16.4 fF |
 
 ## Results
 
@@ -182,7 +183,8 @@ makes of it:
 | p1db | 166 | 4 |
 | gain | 75 | 4 |
 | trim | 66 | 3 |
-| s11 | 50 | 4 |
+| s11 | 37 | 12 (4 corners, and the coil 5 % low and high at each) |
+| reach | 38 | 1 |
 | powerdown | 32 | 4 |
 | lostart | 26 | 4 |
 | startup | 22 | 8 (4 corners, and 4 for the start-up fault) |
@@ -224,7 +226,7 @@ The trim applies the tester stimulus (3.96 GHz LO, RF at -30 dBm and LO + 100 MH
 1.2 V), measures the baseband tone by a DFT over whole baseband periods, and
 binary-searches the code from 8, keeping the nearer of its two bracketing codes against
 5.1 dB. The target sits 0.1 dB over the middle of the 4.25 to 5.75 dB window because
-4.488 GHz converts about 0.3 dB under 3.96 GHz. `seaquad/trim.py` holds the search, and
+4.488 GHz converts 0.35 to 0.5 dB under 3.96 GHz. `seaquad/trim.py` holds the search, and
 `python3 -m seaquad.trim --table FILE --target 5.1` runs it on a measured table of gain by
 code. On the whole circuit it runs as `python3 -m seaquad.benches trim` inside the `trim`
 bench, which signoff starts at each process corner. The bench then converts the three band
