@@ -24,7 +24,7 @@ SWITCH_UNIT_FINGERS = 2
 DUMMY_FINGERS = 2
 UNIT_ORDER = "PNNPNPPN"    # reads as its own mirror image with P and N exchanged
 LOAD_W, LOAD_L = 2.0, 3.75
-FILTER_SIDE = 21.0
+FILTER_SIDE = 14.0
 RG_W, RG_L = 2.0, 2.1
 RFG_CAP_SIDE = 4.25
 
@@ -44,6 +44,7 @@ GROUP_SPACE = 1.0          # output tracks to LO tracks
 OUT_PAIR_SPACE = 3.0       # between IP and IN (QP and QN) on their way to the east edge
 FEED_SPACE = 5.0           # between the LOP and LON feeds
 CROSS_STEP = 0.6           # centre line to the far end of a track crossover
+BUS_WEST = -14.0           # west end of the RFG bus and the VBIAS line, beyond the top-up capacitor
 
 # top level, um
 CBLK_SIDE = 36.5
@@ -279,7 +280,8 @@ def draw_mixer_core(layout):
     # gate bias feed and RFG top-up capacitor west of the ring
     rfg_y = sum(rfg_bus) / 2
     rg_x = -1.2 - RG_W
-    core.box(METAL2, west, rfg_bus[0], left, rfg_bus[1])
+    bus_west = min(west, BUS_WEST)
+    core.box(METAL2, bus_west, rfg_bus[0], left, rfg_bus[1])
     # keep the head off the axis, where the Q core's mirror image lies
     rg_head = rfg_bus[1] + 0.75
     core.pcell("rppd", rg_x, rg_head + 0.28, w=f"{RG_W:g}u", l=f"{RG_L:g}u", b=0)
@@ -287,7 +289,7 @@ def draw_mixer_core(layout):
     core.box(METAL2, rg_x + RG_W / 2 - 0.4, rfg_y, rg_x + RG_W / 2 + 0.4, rg_head)
     vbias_y = rg_head + 0.28 + RG_L + 0.28
     core.via(METAL1, METAL3, rg_x + RG_W / 2, vbias_y, columns=3)
-    core.box(METAL3, west, vbias_y - 0.3, rg_x + RG_W / 2, vbias_y + 0.3)
+    core.box(METAL3, bus_west, vbias_y - 0.3, rg_x + RG_W / 2, vbias_y + 0.3)
     crf_outline = RFG_CAP_SIDE + 1.2
     crf_x = rg_x - 1.2 - crf_outline
     crf_y = vbias_y + 1.5
@@ -298,9 +300,10 @@ def draw_mixer_core(layout):
     core.box(METAL5, crf_x + crf_outline - 0.5, crf_y + 2.0, 0.7, crf_y + 2.7)
     core.via(METAL1, METAL5, 0.39, crf_y + 2.35)
 
+    # place the core by its west edge, which the buses set once the filter capacitors are narrow
     geometry = {"rfg_bus": rfg_bus, "vbias_y": vbias_y, "vdd_rail": vdd_rail, "vss_rail": vss_rail,
                 "outp_track": out_near, "outn_track": out_far, "lo_feed": lo_feed, "top": top,
-                "west": west, "east": east, "ring_y": (ring_bottom[0], ring_top[1]),
+                "west": min(west, BUS_WEST - 0.22), "east": east, "ring_y": (ring_bottom[0], ring_top[1]),
                 "bus_x": (bus_left, bus_right), "out_x": (out_left, out_right)}
     return core, geometry
 

@@ -211,7 +211,7 @@ def test_board_figures_of_the_evaluation_board():
     board = datasheet.board_figures(ROOT)
     print(board)
     assert board["lo_dbm"] == pytest.approx(0.0, abs=1e-9)
-    assert board["coil_nh"] == pytest.approx(3.0)
+    assert board["coil_nh"] == pytest.approx(3.3)
     assert board["coil_q"] == pytest.approx(10.0)
     assert (board["load_kohm"], board["load_pf"], board["rf_ohm"]) == pytest.approx((10.0, 1.0, 50.0))
 
@@ -220,7 +220,7 @@ def test_a_board_without_its_coil_fails(tmp_path):
     (tmp_path / "benches").mkdir()
     for path in (ROOT / "benches").glob("*.inc"):
         (tmp_path / "benches" / path.name).write_text(path.read_text())
-    assert datasheet.board_figures(tmp_path)["coil_nh"] == pytest.approx(3.0)
+    assert datasheet.board_figures(tmp_path)["coil_nh"] == pytest.approx(3.3)
     text = (ROOT / "benches/fixture.inc").read_text()
     (tmp_path / "benches/fixture.inc").write_text(re.sub(r"(?m)^\.param lcoil=.*$", "", text))
     with pytest.raises(DatasheetError, match="lcoil"):
@@ -363,6 +363,20 @@ def test_band_gains_of_a_run_that_ends_early_fail(tmp_path):
     tone_run(tmp_path / "01_band3.432/out.txt", (5.0, 5.0), 25e-9)
     with pytest.raises(DatasheetError):
         datasheet.band_gains(tmp_path, 2)
+
+
+def test_band_gains_of_the_two_tone_gain_bench(tmp_path):
+    from test_gain_bench import two_tone_file
+    known = {lo_hz: [(5.2 - index * 0.3, 5.1 - index * 0.3), (4.6 - index * 0.4, 4.5 - index * 0.4)]
+             for index, lo_hz in enumerate(bench_run.BANDS_HZ)}
+    for index, (lo_hz, gains) in enumerate(known.items()):
+        folder = tmp_path / f"{index + 5:02d}_band{lo_hz / 1e9:.3f}"
+        folder.mkdir()
+        two_tone_file(folder / "out.txt", lo_hz, gains)
+    bands = datasheet.band_gains(tmp_path, 3, tones=benches.GAIN_TONES_HZ)
+    for lo_hz, gains in known.items():
+        for read, expected in zip(bands[lo_hz], gains):
+            assert read == pytest.approx(expected, abs=0.01)
 
 
 def test_wake_width_of_a_known_pulse(tmp_path):
