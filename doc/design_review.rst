@@ -8,9 +8,10 @@ simulated in either reading. V1 to V6 come from a review of the first cut
 ran the project's decks with the code, LO or corner changed. Each case held for the
 plan or the design as written. Both were fixed as shown, no limit was eased, and the
 last column names the run that now covers the case. R6's and V5's figures are in the
-README and the design notes. W1 and W4 come from a review of the drawn core, which read
+README and the design notes. W1 to W9 come from a review of the drawn core, which read
 its netlists, layout script and extractions and ran the project's benches with one value
-changed.
+changed. W7 to W9 are still open and planned with the drawing of the bias generator,
+the coupling networks and the followers.
 
 .. list-table::
    :header-rows: 1
@@ -196,3 +197,63 @@ changed.
      - s11_coil_low and s11_coil_high (coil_scale 0.95 and 1.05) at every
        corner, gain_trim at the three process corners, and make
        pin-capacitance outside CI.
+   * - W3
+     - The kit's low-voltage MOS cards set cfrw to 2e-16 (PMOS 1e-16) over ng, so
+       a device merged into ng fingers carries 1/ng of the gate fringe that the
+       same fingers carry drawn apart. The signed-off netlist merged Magic's
+       fingers, and Magic's per-finger netlist converted 5.73 dB against 6.00 dB
+       (convert, tt) and read -8.41 against -7.67 dB on S11 at slow_hot.
+     - high
+     - The finger merge of ``make layout`` adds the missing fringe back as a
+       capacitor from the gate to each diffusion net of every merged device,
+       cfrw times the sum of w/ng of its fingers less w/ng of the merged device.
+       The rows, the trim and the crossings were run again on that netlist.
+     - fringe_gain (at most 0.1 dB) and fringe_s11 (at most 0.2 dB) at tt, from
+       the fingers bench, which runs the convert and s11 decks on both netlists
+       and first checks that the simulated one is the merge of Magic's.
+   * - W5
+     - The switch gates carried 15.0 and 15.9 fF against 9 fF planned, LOIN's
+       gate straps crossed the LOIP track, the switch row had no end dummies,
+       and IN coupled 1.45 fF to its own LO gate against 0.89 fF for IP, a
+       systematic offset and second-order product that no row saw.
+     - medium
+     - Four units a branch in the order P N N P N P P N, which is common
+       centroid and reads as its own mirror image with P and N exchanged. The
+       output and LO tracks change places at the centre line, so every strap
+       of LOP has a mirror image in LON, and dummy switches stand over the end
+       dummies. The wiring budgets (12 fF a gate, 10 fF an output) are not met,
+       for the reasons in the README.
+     - lo_coupling_match (the two outputs of a core within 10 %) in
+       signoff/rf_core.toml, from the coupling bench, which prints every
+       output's wiring to each switch gate.
+   * - W6
+     - The wake bench took its settled offset from the last 20 ns of its own
+       run, about one high-pass time constant after WAKE fell at slow_cold,
+       while the gain target came from a separate settled run.
+     - medium
+     - The settled offset comes from the settled run (the mean over its two
+       tone periods), and the wake run ends at 170 ns, one tone period past
+       the 150 ns limit and its hold window.
+     - wake and wake_mismatch.
+   * - W7
+     - The beta multiplier with its start-up and cascode, the VBIAS replica and
+       the VCM replica are feedback loops checked only by start-up transients.
+     - medium
+     - Open. An .ac loop-gain run of each loop with a row of 45 degrees of
+       phase margin is planned with the drawing of the bias generator.
+     - none yet
+   * - W8
+     - The model's IIP3 is never compared with the transistors, and the P1dB
+       staircase shows 0.5 to 1.1 dB of gain expansion that a single cubic term
+       does not represent.
+     - medium
+     - Open, planned with the drawing of the other blocks.
+     - none yet
+   * - W9
+     - The coupling capacitors put their bottom plate on the follower gate, the
+       VCM wake-boost mirror stays on while the macro is awake, and wide
+       headers set the power-down leakage at fast_hot.
+     - low
+     - Open, planned with the drawing of the coupling network and the bias
+       generator.
+     - none yet
