@@ -51,10 +51,11 @@ XMOFFZ Z ENL VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMOFFY Y ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * DAC reference
-* about 40 uA at tt, twice the DAC's need, to charge the 80 um2 of mirror gates on VND
-XMPR VND VP VDD VDD sg13_lv_pmos w=12u l=1u ng=2
-XMPC3 VND Z VDD VDD sg13_lv_pmos w=12u l=1u ng=2
-XMND VND VND VSS VSS sg13_lv_nmos w=10u l=1u ng=10
+* about 60 uA at tt, to charge the 390 um2 of mirror gates on VND
+* Every NMOS on VND is made of 2u/2u fingers, so the mirrors keep their ratios.
+XMPR VND VP VDD VDD sg13_lv_pmos w=18u l=1u ng=3
+XMPC3 VND Z VDD VDD sg13_lv_pmos w=18u l=1u ng=3
+XMND VND VND VSS VSS sg13_lv_nmos w=30u l=2u ng=15
 XMOFFND VND ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * DAC switch gates
@@ -78,18 +79,19 @@ XMTG3P G3 TB3 Y VDD sg13_lv_pmos w=0.5u l=0.13u
 XMTG3N G3 TB3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * trim DAC
-* offset of 15 fingers and bits of 2, 4, 8 and 16, so the first step stays under 1 dB
+* offset of 17 fingers and bits of 2, 4, 9 and 19, so that the steps stay under 0.9 dB
+* 2u/2u fingers halve the threshold spread of 1u/1u ones at the same current.
 * The bits need no gating by EN, because with VND and Y clamped low every unit is off.
-XMU0 DD0 VND VSS VSS sg13_lv_nmos w=15u l=1u ng=15
-XMS0 VPD Y DD0 VSS sg13_lv_nmos w=30u l=0.13u ng=15
-XMU1 DD1 VND VSS VSS sg13_lv_nmos w=2u l=1u ng=2
+XMU0 DD0 VND VSS VSS sg13_lv_nmos w=34u l=2u ng=17
+XMS0 VPD Y DD0 VSS sg13_lv_nmos w=34u l=0.13u ng=17
+XMU1 DD1 VND VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 XMS1 VPD G0 DD1 VSS sg13_lv_nmos w=4u l=0.13u
-XMU2 DD2 VND VSS VSS sg13_lv_nmos w=4u l=1u ng=4
+XMU2 DD2 VND VSS VSS sg13_lv_nmos w=8u l=2u ng=4
 XMS2 VPD G1 DD2 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XMU3 DD3 VND VSS VSS sg13_lv_nmos w=8u l=1u ng=8
-XMS3 VPD G2 DD3 VSS sg13_lv_nmos w=16u l=0.13u ng=4
-XMU4 DD4 VND VSS VSS sg13_lv_nmos w=16u l=1u ng=16
-XMS4 VPD G3 DD4 VSS sg13_lv_nmos w=32u l=0.13u ng=8
+XMU3 DD3 VND VSS VSS sg13_lv_nmos w=18u l=2u ng=9
+XMS3 VPD G2 DD3 VSS sg13_lv_nmos w=18u l=0.13u ng=4
+XMU4 DD4 VND VSS VSS sg13_lv_nmos w=38u l=2u ng=19
+XMS4 VPD G3 DD4 VSS sg13_lv_nmos w=38u l=0.13u ng=10
 
 * DAC output mirror
 XMPD VPD VPD VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4
@@ -113,7 +115,7 @@ XCVB VBIAS VSS cap_cmim w=40u l=40u
 
 * bias mirror for VSF and VCM
 * fed from VND rather than VP, to keep the VCM boost gates off the multiplier loop
-XMN VPC VND VSS VSS sg13_lv_nmos w=8u l=1u ng=8
+XMN VPC VND VSS VSS sg13_lv_nmos w=16u l=2u ng=8
 XMPC VPC VPC VDD VDD sg13_lv_pmos w=24u l=0.5u ng=3
 XMOFFM VPC ENL VDD VDD sg13_lv_pmos w=1u l=0.13u
 
@@ -135,7 +137,7 @@ XMKC0 FK0 VSF VSS VSS sg13_lv_nmos w=12u l=0.5u ng=2
 * Twelve times the replica charges the coupling capacitors. It is a copy of VCM at VC1 on
 * a mirror of its own, joined to VCM by one transmission gate, so that WAKE and WAKEB,
 * which move a few hundred ps apart, part two nodes at one voltage.
-XMNW VPW VND VSS VSS sg13_lv_nmos w=24u l=1u ng=24
+XMNW VPW VND VSS VSS sg13_lv_nmos w=48u l=2u ng=24
 XMPWD VPW VPW VDD VDD sg13_lv_pmos w=72u l=0.5u ng=9
 XMOFFW VPW ENL VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMPCW VC1 VPW VDD VDD sg13_lv_pmos w=576u l=0.5u ng=72
