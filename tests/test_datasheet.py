@@ -58,15 +58,19 @@ def half_source(p_dbm):
 # Places and values
 
 @pytest.mark.parametrize("where, expected", [
-    ("tt", ("tt", None, {})),
-    ("slow_cold sample 12", ("slow_cold", 12, {})),
-    ("fast_hot temp=27 vdd=1.2", ("fast_hot", None, {"temp": 27.0, "vdd": 1.2})),
+    ("tt", ("tt", None, {}, None)),
+    ("slow_cold sample 12", ("slow_cold", 12, {}, None)),
+    ("fast_hot temp=27 vdd=1.2", ("fast_hot", None, {"temp": 27.0, "vdd": 1.2}, None)),
+    ("fast_hot, 3sigma of 20 samples", ("fast_hot", None, {}, ("3sigma", 20))),
 ])
 def test_places_are_read(where, expected):
     assert datasheet.parse_where(where) == expected
 
 
-@pytest.mark.parametrize("where", ["", "tt sample", "tt sample two", "tt temp=hot", "tt 27", "tt =27"])
+@pytest.mark.parametrize("where", ["", "tt sample", "tt sample two", "tt temp=hot", "tt 27", "tt =27",
+                                   "tt, 3sigma of samples", "tt, 3 sigma of 20 samples", "tt,3sigma of 20 samples",
+                                   ", 3sigma of 20 samples", "tt, sigma of 20 samples",
+                                   "tt sample 3, 3sigma of 20 samples", "tt, 3sigma of 20"])
 def test_garbled_places_fail(where):
     with pytest.raises(DatasheetError):
         datasheet.parse_where(where)
@@ -83,10 +87,62 @@ def test_values_are_placed_on_their_rows(tmp_path):
     assert rows["ratio"].spec.own and not rows["gain"].spec.own
 
 
-def test_samples_show_their_worst(tmp_path):
+def test_samples_show_their_worst_mean_and_3_sigma(tmp_path):
     rows, _ = demo_rows(tmp_path)
-    assert rows["gain_mismatch"].cells == {"tt": "4.10 (worst of 3)"}
-    assert rows["s11_mismatch"].cells == {"tt": "-7.50 (worst of 3)"}
+    print({name: row.cells for name, row in rows.items()})
+    assert rows["gain_mismatch"].cells == {"tt": "4.10 (worst of 3), mean 4.43, 3 sigma 3.52 to 5.35"}
+    assert rows["s11_mismatch"].cells == {"tt": "-7.50 (worst of 3), mean -8.00, 3 sigma -9.50 to -6.50"}
+
+
+def test_3sigma_rows_show_the_side_against_their_limit(tmp_path):
+    rows, _ = demo_rows(tmp_path)
+    assert rows["gain_mismatch_3sigma"].cells == {"tt": "3.52 (mean - 3 sigma of 3)"}
+    assert rows["s11_mismatch_3sigma"].cells == {"tt": "-6.50 (mean + 3 sigma of 3)"}
+    assert datasheet.min_typ_max(rows["gain_mismatch_3sigma"], "tt") == ("3.52", "4.43", "5.35")
+    assert datasheet.min_typ_max(rows["s11_mismatch_3sigma"], "tt") == ("-9.50", "-8.00", "-6.50")
+    assert datasheet.run_text(rows["s11_mismatch_3sigma"], None) == "s11: mean and 3 sigma of 3 samples at tt"
+
+
+def test_3sigma_rows_stand_beside_their_samples(tmp_path):
+    rows, _ = demo_rows(tmp_path)
+    names = list(rows)
+    assert names.index("gain_mismatch_3sigma") == names.index("gain_mismatch") + 1
+    assert names.index("s11_mismatch_3sigma") == names.index("s11_mismatch") + 1
+
+
+@pytest.mark.parametrize("numbers", [[4.5, 4.1, 4.7], [4.7, 4.5, 4.1]])
+def test_spread_of_known_samples(numbers):
+    # sigma of 4.1, 4.5, 4.7 over n - 1 is 0.3055
+    low, mean, high = datasheet.spread(numbers)
+    assert mean == pytest.approx(4.43333, abs=1e-4)
+    assert (low, high) == pytest.approx((4.43333 - 0.91652, 4.43333 + 0.91652), abs=1e-4)
+
+
+def test_spread_of_one_sample_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.spread([4.5])
+
+
+@pytest.mark.parametrize("limits, pair, expected", [
+    ({"min": 2.0}, (3.5, 5.3), (3.5, "-")),
+    ({"min": 2.0}, (5.3, 3.5), (3.5, "-")),
+    ({"max": -7.0}, (-9.5, -6.5), (-6.5, "+")),
+    ({"max": -7.0}, (-6.5, -9.5), (-6.5, "+")),
+    ({"min": 0.95, "max": 1.05}, (0.96, 1.02), (0.96, "-")),
+    ({"min": 0.95, "max": 1.05}, (1.02, 0.96), (0.96, "-")),
+    ({"min": 0.95, "max": 1.05}, (0.98, 1.04), (1.04, "+")),
+    ({"min": 0.95, "max": 1.05}, (1.04, 0.98), (1.04, "+")),
+])
+def test_3sigma_side_in_both_orders(limits, pair, expected):
+    spec = datasheet.Spec("row", "bench.figure", "demo", True, {**limits, "samples": 20, "statistic": "3sigma"})
+    low, _, high = datasheet.statistic_bounds(list(pair))
+    assert datasheet.judged_side(spec, low, high) == expected
+
+
+def test_3sigma_side_needs_a_limit():
+    spec = datasheet.Spec("row", "bench.figure", "demo", True, {"samples": 20, "statistic": "3sigma"})
+    with pytest.raises(DatasheetError):
+        datasheet.judged_side(spec, 1.0, 2.0)
 
 
 @pytest.mark.parametrize("name, numbers, expected", [
@@ -120,7 +176,7 @@ def test_rows_that_did_not_run_say_so(tmp_path):
     assert datasheet.run_text(rows["gain"], config, "other") == "gain: tt, slow_cold (demo.toml)"
     assert datasheet.run_text(rows["trim_window"], config) == "gain: tt at 27 C, 1.2 V"
     assert datasheet.min_typ_max(rows["gain"], "tt") == ("4.63", "4.98", "4.98")
-    assert datasheet.min_typ_max(rows["gain_mismatch"], "tt") == ("4.10", "", "4.70")
+    assert datasheet.min_typ_max(rows["gain_mismatch"], "tt") == ("4.10", "4.43", "4.70")
     assert datasheet.min_typ_max(rows["model_gain"], "tt") == ("", "", "")
 
 
@@ -148,6 +204,12 @@ def test_garbled_or_unplaced_values_fail(tmp_path, case):
     ("hp,slow_cold,1.05237", "hp,tt,1.05237"),
     ("ratio,tt,1.00012,,schematic", "ratio,tt,1.00012,schematic"),
     ("row,where,value", "row,place,value"),
+    ('gain_mismatch_3sigma,"tt, 3sigma of 3 samples",3.516818', 'gain_mismatch_3sigma,"tt, 3sigma of 4 samples",3.5'),
+    ('gain_mismatch_3sigma,"tt, 3sigma of 3 samples",3.516818', 'gain_mismatch_3sigma,tt sample 1,3.5'),
+    ('gain_mismatch_3sigma,"tt, 3sigma of 3 samples",3.516818', 'gain_mismatch,"tt, 3sigma of 3 samples",3.5'),
+    ('gain_mismatch_3sigma,"tt, 3sigma of 3 samples",3.516818,dB,schematic\n', ""),
+    ('gain_mismatch_3sigma,"tt, 3sigma of 3 samples",3.516818,dB,schematic\n',
+     'gain_mismatch_3sigma,"tt, 3sigma of 3 samples",3.516818,dB,schematic\n' * 2),
 ])
 def test_values_that_match_no_row_fail(tmp_path, old, new):
     root = demo_root(tmp_path)
@@ -156,6 +218,18 @@ def test_values_that_match_no_row_fail(tmp_path, old, new):
     configs = datasheet.configurations(root)
     with pytest.raises(DatasheetError):
         datasheet.collect_rows(configs, root)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace('statistic = "3sigma"', 'statistic = "sigma"', 1),
+    lambda text: text.replace('samples = 3\nstatistic = "3sigma"', 'statistic = "3sigma"', 1),
+])
+def test_statistics_the_datasheet_does_not_show_fail(tmp_path, edit):
+    root = demo_root(tmp_path)
+    config = root / "signoff/demo.toml"
+    config.write_text(edit(config.read_text()))
+    with pytest.raises(DatasheetError):
+        datasheet.configurations(root)
 
 
 def test_missing_values_fail(tmp_path):

@@ -8,6 +8,7 @@ import json
 import math
 import re
 import shlex
+import statistics
 import subprocess
 import sys
 import tempfile
@@ -28,6 +29,8 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 DIGITS = {"dB": 2, "dBm": 1, "ns": 1, "V": 3, "mA": 2, "uA": 2, "MHz": 2, "deg": 2, "mV": 2, "": 3}
 BEGIN = {".rst": ".. begin generated: {name}", ".md": "<!-- begin generated: {name} -->"}
 END = {".rst": ".. end generated", ".md": "<!-- end generated -->"}
+STATISTICS = ("3sigma",)
+STATISTIC_PLACE = re.compile(r"(?P<place>[^,]+), (?P<statistic>\S+) of (?P<count>\d+) samples")
 DPI = 100
 PALETTE = ("#1f5fa8", "#c8501e", "#2f8f3a", "#8a3fa0", "#6b6b6b", "#b8860b")
 
@@ -82,6 +85,10 @@ class Spec:
     def samples(self):
         return int(self.entry.get("samples", 0))
 
+    @property
+    def statistic(self):
+        return self.entry.get("statistic")
+
     def corners_allowed(self):
         return self.entry.get("corners")
 
@@ -125,6 +132,9 @@ def load_config(path, root):
         for entry in table.get("spec", []):
             if "name" not in entry or "figure" not in entry or "." not in entry["figure"]:
                 raise DatasheetError(f"{path}: a [[spec]] without a name or a BENCH.NAME figure")
+            if "statistic" in entry and (entry["statistic"] not in STATISTICS or not entry.get("samples")):
+                raise DatasheetError(f"{path}: row {entry['name']} has statistic {entry['statistic']!r}, "
+                                     f"which the datasheet shows only as {', '.join(STATISTICS)} of samples")
             specs.append(Spec(entry["name"], entry["figure"], path.stem, is_own, entry))
     if not corners:
         raise DatasheetError(f"{path}: no [[corner]]")
@@ -162,16 +172,30 @@ class Value:
     value: float
     unit: str
     where: str
+    statistic: tuple | None = None
 
 
 def parse_where(where):
-    """(corner, sample, {key: value}) from a values.csv place such as 'tt sample 3'."""
+    """(corner, sample, {key: value}, statistic) from a values.csv place such as 'tt sample 3'.
+
+    A row with a statistic writes two values, mean - 3 sigma and mean + 3 sigma, at a place
+    such as 'tt, 3sigma of 20 samples', whose statistic reads ('3sigma', 20).
+    """
+    statistic = None
+    if "," in where:
+        match = STATISTIC_PLACE.fullmatch(where)
+        if match is None or match.group("statistic") not in STATISTICS:
+            raise DatasheetError(f"place {where!r} can't be read")
+        statistic = (match.group("statistic"), int(match.group("count")))
+        where = match.group("place")
     words = where.split()
     if not words:
         raise DatasheetError("an empty place")
     corner, rest = words[0], words[1:]
     if len(rest) == 2 and rest[0] == "sample" and rest[1].isdigit():
-        return corner, int(rest[1]), {}
+        if statistic:
+            raise DatasheetError(f"place {where!r} names one sample and a statistic")
+        return corner, int(rest[1]), {}, None
     at = {}
     for word in rest:
         key, sign, number = word.partition("=")
@@ -181,7 +205,7 @@ def parse_where(where):
             raise DatasheetError(f"place {where!r} can't be read") from None
         if not sign or not key.isidentifier():
             raise DatasheetError(f"place {where!r} can't be read")
-    return corner, None, at
+    return corner, None, at, statistic
 
 
 def read_values(path):
@@ -204,10 +228,10 @@ def read_values(path):
         if not math.isfinite(value) or not row:
             raise DatasheetError(f"{path}: line {number} holds no finite value of a named row")
         try:
-            corner, sample, at = parse_where(where)
+            corner, sample, at, statistic = parse_where(where)
         except DatasheetError as error:
             raise DatasheetError(f"{path}: line {number}: {error}") from None
-        values.append(Value(row, corner, sample, at, value, unit, where))
+        values.append(Value(row, corner, sample, at, value, unit, where, statistic))
     return values
 
 
@@ -226,15 +250,26 @@ def place(values, config):
             raise DatasheetError(f"{config.name}: row {value.row} is not run at {value.corner}")
         if value.unit != spec.unit:
             raise DatasheetError(f"{config.name}: row {value.row} in {value.unit!r}, not {spec.unit!r}")
-        if (value.sample is None) == bool(spec.samples):
+        if spec.statistic:
+            if value.statistic != (spec.statistic, spec.samples):
+                raise DatasheetError(f"{config.name}: row {value.row} at {value.where} is not "
+                                     f"{spec.statistic} of {spec.samples} samples")
+        elif value.statistic or (value.sample is None) == bool(spec.samples):
             raise DatasheetError(f"{config.name}: row {value.row} at {value.where} does not match its samples")
         wanted = {key: float(number) for key, number in spec.entry.get("at", {}).items()}
         if value.at != wanted:
             raise DatasheetError(f"{config.name}: row {value.row} at {value.where}, not at {wanted}")
-        for other in placed[value.row]:
-            if (other.corner, other.sample) == (value.corner, value.sample):
-                raise DatasheetError(f"{config.name}: row {value.row} twice at {value.where}")
+        twice = [other for other in placed[value.row] if (other.corner, other.sample) == (value.corner, value.sample)]
+        if len(twice) >= (2 if spec.statistic else 1):
+            raise DatasheetError(f"{config.name}: row {value.row} too often at {value.where}")
         placed[value.row].append(value)
+
+    # mean - 3 sigma and mean + 3 sigma at each corner of a statistic row
+    for name, values in placed.items():
+        if specs[name].statistic:
+            for corner in {value.corner for value in values}:
+                if sum(value.corner == corner for value in values) != 2:
+                    raise DatasheetError(f"{config.name}: row {name} at {corner} has one value, not two")
     return placed
 
 
@@ -279,6 +314,35 @@ def worst_value(spec, numbers):
     raise DatasheetError(f"row {spec.name} has samples but no limit, so it has no worst")
 
 
+def spread(numbers):
+    """(mean - 3 sigma, mean, mean + 3 sigma) of samples, with the sample sigma (n - 1), as signoff takes it."""
+    if len(numbers) < 2:
+        raise DatasheetError(f"{len(numbers)} sample(s) have no sigma")
+    mean = statistics.fmean(numbers)
+    sigma = statistics.stdev(numbers)
+    return mean - 3 * sigma, mean, mean + 3 * sigma
+
+
+def statistic_bounds(numbers):
+    """(mean - 3 sigma, mean, mean + 3 sigma) from the two values of a 3sigma row at one corner."""
+    if len(numbers) != 2:
+        raise DatasheetError(f"a 3sigma figure needs two values, not {len(numbers)}")
+    low, high = sorted(numbers)
+    return low, (low + high) / 2, high
+
+
+def judged_side(spec, low, high):
+    """The side of mean +/- 3 sigma nearer the limit, with its words: the low side against a min."""
+    low_limit, high_limit = spec.entry.get("min"), spec.entry.get("max")
+    if low_limit is not None and high_limit is not None:
+        return (low, "-") if low - low_limit <= high_limit - high else (high, "+")
+    if low_limit is not None:
+        return low, "-"
+    if high_limit is not None:
+        return high, "+"
+    raise DatasheetError(f"row {spec.name} has a statistic but no limit")
+
+
 @dataclass
 class Row:
     spec: Spec
@@ -292,12 +356,18 @@ class Row:
 
 
 def corner_cells(spec, values):
-    """{corner: text} with one value a corner, or the worst of the samples."""
+    """{corner: text} with one value a corner, the worst sample with the mean and 3 sigma, or a 3sigma figure."""
     cells = {}
     for corner in dict.fromkeys(value.corner for value in values):
         numbers = [value.value for value in values if value.corner == corner]
-        if spec.samples:
-            text = f"{number_text(worst_value(spec, numbers), spec.unit)} (worst of {len(numbers)})"
+        if spec.statistic:
+            low, _, high = statistic_bounds(numbers)
+            judged, sign = judged_side(spec, low, high)
+            text = f"{number_text(judged, spec.unit)} (mean {sign} 3 sigma of {spec.samples})"
+        elif spec.samples:
+            low, mean, high = (number_text(number, spec.unit) for number in spread(numbers))
+            text = (f"{number_text(worst_value(spec, numbers), spec.unit)} (worst of {len(numbers)}), "
+                    f"mean {mean}, 3 sigma {low} to {high}")
         else:
             text = number_text(numbers[0], spec.unit)
         cells[corner] = text
@@ -309,7 +379,9 @@ def run_text(row, config, main=None):
         return "not run" if row.spec.bench in config.benches else f"not run (no {row.spec.bench} bench)"
     corners = list(dict.fromkeys(value.corner for value in row.values))
     text = f"{row.spec.bench}: "
-    if row.spec.samples:
+    if row.spec.statistic:
+        text += f"mean and 3 sigma of {row.spec.samples} samples at {', '.join(corners)}"
+    elif row.spec.samples:
         text += f"{len(row.values)} samples at {', '.join(corners)}"
     else:
         text += ", ".join(corners)
@@ -322,12 +394,21 @@ def run_text(row, config, main=None):
 
 
 def min_typ_max(row, typical):
-    """Texts of the least, typical and greatest values; min and max only where there are several."""
+    """Texts of the least, typical and greatest values; min and max only where there are several.
+
+    Samples give their mean as typical, and a 3sigma row gives mean - 3 sigma, the mean and
+    mean + 3 sigma of its first corner.
+    """
     if not row.run:
         return "", "", ""
     numbers = [value.value for value in row.values]
-    typ = ""
-    if not row.spec.samples:
+    if row.spec.statistic:
+        corner = row.values[0].corner
+        bounds = statistic_bounds([value.value for value in row.values if value.corner == corner])
+        return tuple(number_text(number, row.spec.unit) for number in bounds)
+    if row.spec.samples:
+        typ = number_text(statistics.fmean(numbers), row.spec.unit)
+    else:
         typ = next((number_text(value.value, row.spec.unit) for value in row.values if value.corner == typical), "")
     if len(numbers) < 2:
         return "", typ or number_text(numbers[0], row.spec.unit), ""
@@ -481,7 +562,28 @@ def collect_rows(configs, root):
                 raise DatasheetError(f"{config.name}: row {spec.name} has values but no bench {spec.bench}")
             row.cells = corner_cells(spec, row.values)
             rows.append(row)
-    return rows
+    return beside_samples(rows)
+
+
+def beside_samples(rows):
+    """Rows with each statistic row moved to just after the row of the same samples, where there is one."""
+    def key(spec):
+        return spec.config, spec.figure, spec.samples, str(spec.corners_allowed()), str(spec.entry.get("at"))
+
+    def sampled(row):
+        return row.spec.samples and not row.spec.statistic
+
+    twins = {id(row) for row in rows if row.spec.statistic
+             and any(sampled(other) and key(other.spec) == key(row.spec) for other in rows)}
+    ordered = []
+    for row in rows:
+        if id(row) in twins:
+            continue
+        ordered.append(row)
+        if sampled(row):
+            ordered += [other for other in rows
+                        if id(other) in twins and key(other.spec) == key(row.spec) and other not in ordered]
+    return ordered
 
 
 def find_rows(rows, figure):

@@ -33,3 +33,23 @@ figure = "baseband.ratio"
 min = 0.95
 max = 1.05
 about = "Ratio of two widths"
+
+[[spec]]
+name = "gain_mismatch_3sigma"
+figure = "gain.gain_db"
+min = 2.0
+unit = "dB"
+samples = 3
+statistic = "3sigma"
+corners = ["tt"]
+about = "Conversion gain with mismatch, mean less 3 sigma"
+
+[[spec]]
+name = "s11_mismatch_3sigma"
+figure = "s11.s11_db"
+max = -7.0
+unit = "dB"
+samples = 3
+statistic = "3sigma"
+corners = ["tt"]
+about = "Input reflection with mismatch, mean plus 3 sigma"
