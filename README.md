@@ -18,13 +18,14 @@ simulated from its extraction.
  EN, T3..T0 -> bias_gen --> VBIAS, VCM, VSF, WAKE, ENL -------+---------------------+
 ```
 
-Each mixer core has two branches, an NMOS transconductor with an NMOS switch on its drain
-and an rppd load. The bias generator holds the transconductors' gm over temperature and
-supply with a PTAT beta-multiplier current plus a CTAT current, and sets their current
-with a binary-weighted DAC of repeated units into a replica (VBIAS). After EN rises, a
-wake timer holds WAKE high for a set time (the datasheet gives it at each corner), which
-boosts the VBIAS and VCM replicas and shorts the coupling resistors. With EN low, every
-current path is cut and the pins sit at VSS.
+Each mixer core has two branches, an NMOS transconductor with an NMOS switch on its
+drain and an rppd load. The bias generator holds the transconductors' gm over
+temperature and supply with a PTAT beta-multiplier current plus a CTAT current, and sets
+their current with a DAC of repeated units (an offset of 17 and bits of 2, 4, 9 and 19
+units) into a replica (VBIAS). After EN rises, a wake timer holds WAKE high for a set
+time (the datasheet gives it at each corner), which boosts the VBIAS and VCM replicas
+and shorts the coupling resistors. With EN low, every current path is cut and the pins
+sit at VSS.
 
 The macro has no logic. The wake timer is an RC timer with inverters, and the trim code is
 applied at its pins as static levels, so no OpenROAD flow applies to it.
@@ -115,8 +116,10 @@ netlist with the other blocks as schematics (source "extracted"), and the baseba
 holds no RF core (source "schematic"). The signoff report labels every row of
 `signoff/seaquad.toml` "on the schematic" because three of its four cells are schematics
 (listed in `signoff/pending`), so the table gives each row's source itself. Rows
-gain_trim and gain_untrimmed run at 27 C and 1.2 V on each process corner's models, and
-a mismatch row shows the worst of its fixed-seed samples.
+gain_trim and gain_untrimmed run at 27 C and 1.2 V on each process corner's models. A
+mismatch row shows the worst of its fixed-seed samples with their mean and mean +/- 3
+sigma, and the 3-sigma row after it shows the side that signoff judges against the limit
+(mean - 3 sigma against a min, mean + 3 sigma against a max), from the same runs.
 
 <!-- begin generated: results -->
 
@@ -177,7 +180,7 @@ makes of it:
 
 | Bench | CPU s at tt | Runs in CI |
 |---|---|---|
-| dac | 116 | 24 (4 corners, 20 samples) |
+| dac | 116 | 44 (4 corners, 20 samples at tt and 20 at fast_hot) |
 | wake | 109 | 8 (4 corners, 4 samples) |
 | p1db | 166 | 4 |
 | gain | 75 | 4 |
@@ -193,15 +196,16 @@ makes of it:
 | headroom | 2 | 16 (4 corners, 12 samples) |
 | baseband | 1 | 4 |
 
-The sum is about 100 core-minutes at tt rates. The clean-clone run of `.ci/run` on
-commit bfe989d that wrote the results above, timed whole with `/usr/bin/time`, took
-5704 s of CPU (95 core-minutes, with the package install, the gm/ID tables, the tests,
-the layout, the model and both configurations with their faults) and 804 s of wall time
-on 8 cores. With eight simulations at once the same work takes more CPU time than the
-sum of single runs, and it varies from run to run: earlier clean-clone runs with the
-same benches took 95, 103 and 118 core-minutes, and one with a model bench of 70 s a corner
-took 127.
-On a 2-core machine that is about an hour.
+The sum is about 140 core-minutes at tt rates, 39 of them the 20 samples at fast_hot
+that the DAC rows of that corner add (the 3-sigma rows take the runs of their twins).
+The clean-clone run of `.ci/run` on commit bfe989d that wrote the results above, before
+those samples, timed whole with `/usr/bin/time`, took 5704 s of CPU (95 core-minutes,
+with the package install, the gm/ID tables, the tests, the layout, the model and both
+configurations with their faults) and 804 s of wall time on 8 cores. With eight
+simulations at once the same work takes more CPU time than the sum of single runs, and
+it varies from run to run: earlier clean-clone runs with the same benches took 95, 103
+and 118 core-minutes, and one with a model bench of 70 s a corner took 127. On a 2-core
+machine that is about 70 minutes.
 
 ## Files
 
