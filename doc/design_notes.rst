@@ -547,6 +547,128 @@ instance a drawn unit the extracted core meets the row (``signoff sim
 signoff/seaquad.toml dac --corner tt``, 20 samples). The phase is printed now because
 an I/Q phase trim is planned.
 
+Trim DAC at 3 sigma
+-------------------
+
+Each row with samples is judged on its worst sample and now has a twin of statistic
+3sigma (``signoff help spec``) on the same figure, samples and corners. On a scratch
+configuration of the headroom bench, signoff judged mean - 3 sigma against a min and
+mean + 3 sigma against a max, with the sigma of the samples over n - 1, and wrote both
+values to ``spec/values.csv`` at a place such as ``slow_cold, 3sigma of 12 samples``.
+The twin takes the runs of its samples: ``signoff sim`` and ``signoff run --only spec``
+each left 12 run folders for a row and its twin, and the 20-sample dac runs below left
+21 folders for all their rows. A missed 3-sigma row is held open by a key
+``seaquad:spec:ROW`` in ``signoff/pending``, like any other row. The span and step rows
+also take 20 samples at fast_hot, the corner of the least span and the largest step.
+
+The figures are from ``signoff sim signoff/seaquad.toml dac --corner C`` on the
+extracted core with its gate fringe and the other blocks as schematics, unless an entry
+says otherwise. A 20-sample run takes 37 to 46 minutes on one core.
+
+- **First step at fast_hot after the fringe.** With the gate fringe restored on the
+  extracted core, code 0 converts lower and the first step grew. At fast_hot code 0
+  read -0.28 dB and code 1 1.02 dB, and row dac_step missed there (1.29 dB, commit
+  96eccff, ``--samples 0``). The 20 samples at tt read a largest step of 1.149 dB mean
+  with 0.120 dB sigma (four samples over 1.2 dB) and a span of 7.45 dB mean with
+  0.315 dB sigma.
+- **The DAC's share of the spread.** A scratch copy of the worktree had ``mm_ok=0`` on
+  every device but XMU0 to XMU4, XMS0 to XMS4 and XMND, in every schematic and in the
+  merged extracted core. Its 20 samples at tt read a step sigma of 0.052 dB and a span
+  sigma of 0.108 dB, so the DAC gave about a fifth of the step variance and an eighth
+  of the span variance.
+- **Units of four times the area.** The DAC units and XMND went from 1u/1u to 2u/2u
+  fingers, same count. The VCM mirrors XMN and XMNW, also on VND, had to follow: with
+  1u/1u fingers against a 2u/2u reference they carried 26 % less, and VCM fell from
+  0.975 to 0.869 V (scratch operating point, tt). With every NMOS on VND at 2u/2u, VCM
+  moves by at most 9 mV over the corners and the DAC currents by 2 to 3 %.
+- **Start-up with four times the gate on VND (three attempts).** VND carries about
+  390 um2 of gate against 87 um2. With the 40 uA reference the startup bench read
+  42.3 ns at tt and 50.4 ns at slow_cold, where VCM settles last. Attempt 1, the
+  reference doubled (XMPR and XMPC3 of 4 fingers, XMND of 20): 34.8, 42.1, 43.7 and
+  47.8 ns at tt, slow_cold, slow_hot and fast_hot. At fast_hot VCM stayed 2.8 % above
+  its settled value while WAKE was high, because the wider XMPR loads VP and the
+  multiplier settles more slowly. Attempt 2, the reference tripled: 53.3 ns at
+  fast_hot, where VCM did not enter its 2 % band before WAKE fell. Attempt 3, kept, the
+  reference at 1.5 times (3 fingers each, XMND of 15, about 60 uA at tt): 38.1, 46.1,
+  45.8 and 38.3 ns, and 29.2 to 46.1 ns at the six corners of
+  ``crossings/crossings.toml`` (``signoff sim crossings/crossings.toml startup``). The
+  bench read 31.3, 39.9, 39.0 and 33.9 ns before the change.
+- **Offset and bit weights.** The gain against the number of DAC fingers was mapped at
+  tt and fast_hot with offsets of 15, 16 and 25 (scratch netlists). An offset of 16
+  with bits of 2, 4, 8 and 16 read a step of 1.05 dB and a span of 6.66 dB at fast_hot,
+  and the curve put a span near 6.3 dB under an offset of 17. The gain rises fastest
+  near the offset, so the bits are now 2, 4, 9 and 19 over an offset of 17. The current
+  rises by 3 units from code 3 to 4 and from 11 to 12 and by 4 units from 7 to 8,
+  where the curve is flatter, and by 2 units elsewhere, which keeps about 0.35 dB more
+  span than a binary DAC of the same first step. The trim search lands on code 5 on
+  the tt and ff models and on code 4 on ss (trim bench, gain_trim 5.33, 5.38 and
+  4.73 dB), so ``crossings/crossings.toml`` now sets codes 4 and 5. The headroom bench
+  still runs at code 5, which is no longer the ss trim; its pins do not follow the
+  code (see the VCM spread above).
+- **The replica sets the span spread.** The settled design (commit ae313df) still
+  missed the span at 3 sigma at fast_hot (table below). Scratch runs of a dac deck cut
+  to codes 0, 1 and 15 (20 samples at tt each, on commit 0b86203) read a span sigma of
+  0.20 dB with every device's mismatch, 0.30 dB with the bias generator's alone and
+  0.30 dB with the VBIAS replica's alone (XMR0 and its switch XMRS0), with 0.58 dB of
+  sigma on the code-0 gain. A replica offset moves VBIAS at every code, and the
+  transconductor current moves by more at code 0 than at code 15: at tt a 3.8 mV
+  threshold offset (one sigma of the two-finger replica) moved a branch's current by
+  5.4 % at code 0 and 3.8 % at code 15, and a 2 nm length offset (one sigma, drawn once
+  an instance) by -3.0 and -2.1 % (scratch operating points).
+- **Replica of a whole branch (tried, reverted).** A replica 1:1 with a branch, eight
+  4u fingers in two instances, fed with four times the DAC current by XMPO (commit
+  474ffb1), took the span sigma at fast_hot from 0.255 to 0.193 dB (mean - 3 sigma
+  6.12 dB, codes 0, 1 and 15, 20 samples) and the first-step sigma from 0.100 to
+  0.092 dB. It cost 0.33 mA of supply at the trimmed code at tt (idd_active 7.05 mA
+  against 6.72 mA, gain bench) and one more MOS device. The startup, trim, headroom,
+  gain and model benches held, and the replica fault still failed model_gain_floor
+  (-2.09 and -2.15 dB at tt and fast_hot). The wake bench did not: its four samples at
+  tt all printed 76.255 ns, because its figure moves in steps of 1.25 ns (an eighth of
+  the tone period) and is the worse of I and Q, and Q read 76.3 ns in each. signoff then
+  reports that mismatch does not act and leaves wake_mismatch unmeasured, so the
+  replica went back to 1:4. The change waits for a wake figure that resolves less than
+  its step. The rest of the step spread comes from the transconductors' own mismatch
+  at code 0, where they run near weak inversion.
+
+The settled design against commit 96eccff, nominal (``--samples 0``):
+
+==========  =========================  =========================  ================
+Corner      Span, dB (before, after)   Step, dB (before, after)   Smallest step
+==========  =========================  =========================  ================
+tt          7.53, 7.06                 1.11, 0.83                 0.26, 0.20
+slow_cold   7.25, 6.88                 0.99, 0.81                 0.25, 0.20
+slow_hot    7.31, 6.86                 1.01, 0.83                 0.22, 0.18
+fast_hot    7.31, 6.63                 1.29, 0.86                 0.24, 0.19
+==========  =========================  =========================  ================
+
+With 20 samples, as worst, mean, sigma and the side of mean +/- 3 sigma that the twin
+judges:
+
+===================  ===========================  ===========================  ===========================
+Figure               tt, commit 96eccff           tt, commit ae313df           fast_hot, commit ae313df
+===================  ===========================  ===========================  ===========================
+span_db              6.89, 7.45, 0.315, 6.50      6.66, 7.04, 0.201, 6.44      6.19, 6.64, 0.255, 5.87
+step_db              1.43, 1.15, 0.120, 1.51      0.98, 0.85, 0.046, 0.99      1.14, 0.91, 0.098, 1.199
+step_min_db          0.22, 0.25, 0.016, 0.21      0.17, 0.20, 0.016, 0.15      0.15, 0.19, 0.017, 0.14
+iq_gain_db           0.55, 0.21, 0.150, 0.66      0.39, 0.17, 0.105, 0.49      0.48, 0.19, 0.120, 0.55
+iq_phase_deg         1.94, 0.86, 0.471, 2.27      1.98, 0.87, 0.481, 2.31      1.95, 1.00, 0.503, 2.51
+bb_offset_mv         6.77, 3.24, 1.52, 7.81       6.75, 3.24, 1.52, 7.80       6.63, 3.19, 1.51, 7.74
+===================  ===========================  ===========================  ===========================
+
+The span's 5.87 dB at fast_hot is the one 3-sigma figure of the DAC rows that misses,
+and it stands in ``signoff/pending``. The I/Q figures at fast_hot are printed only,
+because their rows run at tt. The I/Q gain comes from the RF core's transconductors.
+Its worst sample fell from 0.55 to 0.39 dB at tt, probably because the larger offset
+current keeps code 0 further from weak inversion: before, 12 of the 20 samples had
+their largest imbalance at code 0, and after, 8. The other rows with samples, on the settled design:
+wake_mismatch 73.8 to 78.8 ns (mean + 3 sigma 83.0 ns, ``signoff sim
+signoff/seaquad.toml wake``) and headroom_mismatch 0.328 to 0.349 V at slow_cold (mean
+- 3 sigma 0.323 V, 0.319 V before). The wake bench reads 77.5, 96.3, 95.0 and 63.8 ns at
+the four corners, as in the README, and the gain bench 4.89 dB and 6.72 mA at tt. A dac
+run costs about 107 s of CPU against 103 s before (mean of the 21 runs of each tt
+mismatch run, on a shared machine), since the device count is unchanged. The 20 samples
+at fast_hot add about 39 core-minutes to CI.
+
 Noise estimate
 --------------
 
