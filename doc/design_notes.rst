@@ -615,20 +615,21 @@ says otherwise. A 20-sample run takes 37 to 46 minutes on one core.
   threshold offset (one sigma of the two-finger replica) moved a branch's current by
   5.4 % at code 0 and 3.8 % at code 15, and a 2 nm length offset (one sigma, drawn once
   an instance) by -3.0 and -2.1 % (scratch operating points).
-- **Replica of a whole branch (tried, reverted).** A replica 1:1 with a branch, eight
-  4u fingers in two instances, fed with four times the DAC current by XMPO (commit
-  474ffb1), took the span sigma at fast_hot from 0.255 to 0.193 dB (mean - 3 sigma
-  6.12 dB, codes 0, 1 and 15, 20 samples) and the first-step sigma from 0.100 to
-  0.092 dB. It cost 0.33 mA of supply at the trimmed code at tt (idd_active 7.05 mA
-  against 6.72 mA, gain bench) and one more MOS device. The startup, trim, headroom,
-  gain and model benches held, and the replica fault still failed model_gain_floor
-  (-2.09 and -2.15 dB at tt and fast_hot). The wake bench did not: its four samples at
-  tt all printed 76.255 ns, because its figure moves in steps of 1.25 ns (an eighth of
-  the tone period) and is the worse of I and Q, and Q read 76.3 ns in each. signoff then
-  reports that mismatch does not act and leaves wake_mismatch unmeasured, so the
-  replica went back to 1:4. The change waits for a wake figure that resolves less than
-  its step. The rest of the step spread comes from the transconductors' own mismatch
-  at code 0, where they run near weak inversion.
+- **Replica of a whole branch (tried, reverted).** A replica 1:1 with a branch, eight 4u
+  fingers in two instances, fed with four times the DAC current by XMPO (commit
+  474ffb1), took the span sigma at fast_hot from 0.255 to 0.193 dB (mean - 3 sigma 6.12
+  dB, codes 0, 1 and 15, 20 samples) and the first-step sigma from 0.100 to 0.092 dB.
+  The whole bench at tt read a span sigma of 0.167 dB against 0.201 dB, and the I/Q gain
+  at mean + 3 sigma 0.505 dB against 0.486 dB (20 samples each). It cost 0.33 mA of
+  supply at the trimmed code at tt (idd_active 7.05 mA against 6.72 mA, gain bench) and
+  one more MOS device. The startup, trim, headroom, gain and model benches held, and the
+  replica fault still failed model_gain_floor (-2.09 and -2.15 dB at tt and fast_hot).
+  The wake bench did not: its four samples at tt all printed 76.255 ns, because its
+  figure moves in steps of 1.25 ns (an eighth of the tone period) and is the worse of I
+  and Q, and Q read 76.3 ns in each. signoff then reports that mismatch does not act and
+  leaves wake_mismatch unmeasured, so the replica went back to 1:4. The change waits for
+  a wake figure that resolves less than its step. The first-step spread hardly moved with
+  the larger replica, and no run has traced the rest of it yet.
 
 The settled design against commit 96eccff, nominal (``--samples 0``):
 
