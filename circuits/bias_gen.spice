@@ -95,16 +95,19 @@ XMS4 VPD G3 DD4 VSS sg13_lv_nmos w=38u l=0.13u ng=10
 
 * DAC output mirror
 XMPD VPD VPD VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4
-XMPO RB0 VPD VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4
+XMPO RB0 VPD VDD VDD sg13_lv_pmos w=96u l=0.5u ng=16
 
 * VBIAS replica
-* two 4u fingers against a branch's eight, 1:4 in current
-XMWS0 RB0 ENB VBIAS VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XMR0 RD0 VBIAS VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XMRS0 VBIAS ENL RD0 VSS sg13_lv_nmos w=8u l=0.13u ng=2
+* a branch's eight 4u fingers, 1:1 in current, as two instances
+* Its threshold and length spread set most of the DAC's span spread, and the kit draws the
+* length offset once an instance.
+XMWS0 RB0 ENB VBIAS VDD sg13_lv_pmos w=64u l=0.13u ng=16
+XMR0 RD0 VBIAS VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XMR0B RD0 VBIAS VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XMRS0 VBIAS ENL RD0 VSS sg13_lv_nmos w=32u l=0.13u ng=8
 
 * wake boost of VBIAS
-* 3.5 times the main branch, so VBIAS keeps its value
+* at the main branch's current density, so VBIAS keeps its value
 XMPW RB1 VPD VDD VDD sg13_lv_pmos w=84u l=0.5u ng=14
 XMWS1 RB1 WAKEB VBIAS VDD sg13_lv_pmos w=56u l=0.13u ng=14
 XMR1 RD1 VBIAS VSS VSS sg13_lv_nmos w=28u l=0.13u ng=7
