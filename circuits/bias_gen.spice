@@ -98,12 +98,14 @@ XMPD VPD VPD VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4
 XMPO RB0 VPD VDD VDD sg13_lv_pmos w=96u l=0.5u ng=16
 
 * VBIAS replica
-* a branch's eight 4u fingers, 1:1 in current, as two instances
+* a whole branch, four units of two 4u fingers as drawn in the mixer core, 1:1 in current
 * Its threshold and length spread set most of the DAC's span spread, and the kit draws the
 * length offset once an instance.
 XMWS0 RB0 ENB VBIAS VDD sg13_lv_pmos w=64u l=0.13u ng=16
-XMR0 RD0 VBIAS VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
-XMR0B RD0 VBIAS VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XMR0A RD0 VBIAS VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMR0B RD0 VBIAS VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMR0C RD0 VBIAS VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMR0D RD0 VBIAS VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XMRS0 VBIAS ENL RD0 VSS sg13_lv_nmos w=32u l=0.13u ng=8
 
 * wake boost of VBIAS

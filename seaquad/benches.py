@@ -43,6 +43,8 @@ WAKE_EN_S = 5e-9
 # long enough to hold a settled period after the 150 ns limit, since the offset comes from the settled run
 WAKE_RUN_S = 170e-9
 WAKE_LO_HZ = 3.432e9
+# the one-period window slides in 0.25 ns steps, finer than the spread of the mismatch samples
+WAKE_STEPS = 40
 
 
 def rf_tone(p_dbm, freq):
@@ -300,14 +302,34 @@ def p1db():
     measure.print_figure("sink_vds_v", sink_vds)
 
 
+def settled_offsets(reference):
+    """Offsets of I and Q at the operating point that starts a settled run.
+
+    Once settled, every follower gate sits at VCM, because its coupling resistor carries no
+    DC, so the pin offset is the followers' own. The operating point holds exactly that. Later
+    in the run the offset still carries the mixer's DC step at the LO's start, which the
+    coupling capacitors pass on and rhigh lets decay over about 100 ns.
+    """
+    t = reference[0]
+    if float(t[0]) != 0.0:
+        raise MeasureError(f"wake: the settled run starts at {float(t[0]):.6g} s, not at its operating point")
+    return [float(reference[channel][0]) for channel in (1, 2)]
+
+
+def wake_times(t, channels, targets, offsets):
+    """Wake time of each channel of the wake run, against its settled amplitude and offset."""
+    return [measure.wake_time(t, v, WAKE_EN_S + 50e-12, TONE_HZ, target, offset, steps_per_period=WAKE_STEPS,
+                              highest=GRID_HZ)
+            for v, target, offset in zip(channels, targets, offsets)]
+
+
 def wake():
     corner = Corner()
     code = trimmed_code(corner)
     settled, reference = converted(corner, "settled", code, WAKE_LO_HZ)
     targets = [measure.available_voc(RF_DBM) / 2 * 10 ** (gain / 20) for gain in settled]
 
-    # settled offsets over whole tone periods of the run from the operating point
-    offsets = [measure.mean(reference[0], reference[channel], SETTLE_S, RUN_S) for channel in (1, 2)]
+    offsets = settled_offsets(reference)
     print(f"wake: settled offset I {offsets[0] * 1e3:.3f} mV, Q {offsets[1] * 1e3:.3f} mV", flush=True)
     sources = rf_tone(RF_DBM, WAKE_LO_HZ + TONE_HZ) + "\n" + \
         f"Ven ens 0 pwl(0 0 {WAKE_EN_S:.6g} 0 {WAKE_EN_S + 100e-12:.6g} {{vdd}})"
@@ -316,11 +338,7 @@ def wake():
                                  "let out0 = v(bbip)-v(bbin)", "let out1 = v(bbqp)-v(bbqn)",
                                  "wrdata out.txt out0 out1"]))
     data = measure.read_wrdata(folder / "out.txt", 2)
-    t = data[0]
-    times = []
-    for channel, target, offset in zip((1, 2), targets, offsets):
-        times.append(measure.wake_time(t, data[channel], WAKE_EN_S + 50e-12, TONE_HZ, target, offset,
-                                       highest=GRID_HZ))
+    times = wake_times(data[0], data[1:3], targets, offsets)
     print(f"wake: trimmed code {code}, I {times[0] * 1e9:.1f} ns, Q {times[1] * 1e9:.1f} ns", flush=True)
     measure.print_figure("wake_ns", measure.worst([value * 1e9 for value in times], "max"))
 

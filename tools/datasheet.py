@@ -830,18 +830,15 @@ def s11_points(folder, start):
 
 def wake_replay(folder):
     """Time, I and Q of the wake run, and the wake time of each channel as the wake bench judges it."""
-    settled = tone_gain_pair(one_folder(folder, "*_settled"), bench_run.RUN_S, 2, benches.WAKE_LO_HZ)
+    settled_folder = one_folder(folder, "*_settled")
+    settled = tone_gain_pair(settled_folder, bench_run.RUN_S, 2, benches.WAKE_LO_HZ)
     t, *channels = read_waveform(one_folder(folder, "*_wake") / "out.txt", 2)
-    period = 1 / bench_run.TONE_HZ
-    times = []
-    for v, gain in zip(channels, settled):
-        target = measure.available_voc(bench_run.RF_DBM) / 2 * 10 ** (gain / 20)
-        try:
-            offset = measure.mean(t, v, benches.WAKE_RUN_S - 2 * period, benches.WAKE_RUN_S)
-            times.append(measure.wake_time(t, v, benches.WAKE_EN_S + 50e-12, bench_run.TONE_HZ, target, offset,
-                                           highest=benches.GRID_HZ))
-        except MeasureError as error:
-            raise DatasheetError(f"{folder}: {error}") from None
+    targets = [measure.available_voc(bench_run.RF_DBM) / 2 * 10 ** (gain / 20) for gain in settled]
+    try:
+        offsets = benches.settled_offsets(read_waveform(settled_folder / "out.txt", 2))
+        times = benches.wake_times(t, channels, targets, offsets)
+    except MeasureError as error:
+        raise DatasheetError(f"{folder}: {error}") from None
     return t, channels, times
 
 

@@ -30,6 +30,20 @@ sit at VSS.
 The macro has no logic. The wake timer is an RC timer with inverters, and the trim code is
 applied at its pins as static levels, so no OpenROAD flow applies to it.
 
+## Use
+
+On a fresh machine with `signoff`, ngspice and the kit, two commands do everything:
+
+```
+make convert   # installs the Python packages, draws and extracts the core, converts at tt
+make check     # the tests and the sign-off of every configuration, then the open items
+```
+
+`make convert` takes about half a minute and prints the conversion gain of I and Q at the
+typical corner, at the untrimmed code and 3.96 GHz, with the phase of Q on I. `make check`
+is what CI runs (`.ci/run`), and its last lines list the open items of `signoff/pending`.
+The other targets are below.
+
 ## Ports
 
 | Name | Direction | Level | Description |
