@@ -998,6 +998,19 @@ the whole core, and with ``signoff sim signoff/seaquad.toml convert --corner tt`
   summing widths, areas and perimeters and counting ng, and both configurations
   simulate that netlist through the ``extracted`` key. Every wiring capacitor of
   Magic's extraction is kept.
+
+  The reading above was wrong about which netlist is the physical one. Each finger
+  has two gate edges of its own, so the per-finger netlist carries the true fringe
+  and the merged one only 1/ng of it (review item W3). For a 16 um NMOS, four
+  separate 4 um fingers read 9.04 fF of gate-drain capacitance at Vgs = 0 and one
+  device of four fingers 6.65 fF, a difference of 2e-16 F/um times 16 um times
+  3/4, and a PMOS half that (scratch ngspice AC run, tt). The merge now adds the
+  difference back as a capacitor from the gate to each diffusion net of every merged
+  device (``Cfringe`` lines), and the merged netlist converted 5.729 and 5.737 dB
+  against 5.729 and 5.729 dB from Magic's per-finger netlist (convert, tt, commit
+  96eccff). The fingers bench keeps that agreement in CI (rows fringe_gain and
+  fringe_s11 at tt). At commit 46e34c0 it read 0.008 dB on the conversion and
+  0.063 dB on S11, in 150 s of CPU, about half of it in the per-finger runs.
 - **Drain nodes on the drawn core (V6).** The first drawn mixer core joined the two
   units of each branch through Metal2 tracks across the row, and each of DP and DN
   carried 9.1 fF of wiring, 1.5 fF of it to the other node. On the extracted core the
@@ -1558,3 +1571,90 @@ Layout and benches
   is one sample short of the window. Tones exactly 50 MHz apart in a 20 ns window were
   therefore refused, although they are orthogonal over it. The check now uses the window's
   length, and a test reads two tones one bin apart.
+
+Wake reference and the replica
+------------------------------
+
+- **Settled offset from the settled run (review item W6).** The wake bench took its
+  settled offset from the last 20 ns of its own run, about one high-pass time constant
+  after WAKE falls at slow_cold. The first fix took the mean of the settled run's window
+  (10 to 30 ns) instead. Its nominal figure at tt was unchanged (77.5 ns), but three of
+  the four mismatch samples then failed: sample 2 read an offset of 48.4 mV over the
+  settled window and 6.1 mV at the end of the wake run (``signoff sim
+  signoff/seaquad.toml wake --corner tt``). A run from the operating point starts with the
+  LO stopped, and when the LO starts, the mixer's DC level steps, with a differential part
+  under mismatch, and the coupling capacitors pass the step to the follower gates, where it
+  decays through rhigh over about 100 ns. Once settled, every follower gate sits at VCM
+  because its coupling resistor carries no DC, so the pin offset is the followers' own,
+  which is exactly what the operating point holds. The bench now takes the settled offset
+  from the settled run's first sample, as the dac bench takes bb_offset_mv, and the wake
+  run ends at 170 ns, one tone period past the 150 ns limit and its hold window.
+- **Wake figure in finer steps.** The one-period window of the wake figure slid in
+  steps of an eighth of the tone period (1.25 ns), and with a replica 1:1 with a branch all
+  four samples at tt printed the same 76.255 ns, which signoff leaves unmeasured. The
+  window now slides in 0.25 ns steps (WAKE_STEPS). The datasheet's replay of the wake run
+  calls the bench's own functions for the settled offset and the wake times.
+- **Replica of a whole branch, taken.** With the finer wake figure the replica is now a
+  whole branch, drawn as the mixer core's four units of two 4u fingers (XMR0A to XMR0D),
+  fed with four times the DAC current by XMPO. The four wake samples at tt read 75.5 to
+  78.8 ns (mean + 3 sigma 81.6 ns), and the startup bench 45.7 ns at slow_cold. The
+  replica fault now draws each of the four units four times too wide.
+
+Rows at 3 sigma that stay open
+------------------------------
+
+The 20-sample dac runs on the merged design (four transconductor units a branch, 14 um
+filter capacitors, 3.3 nH coil, DAC offset of 17 units, a replica of a whole branch,
+15 ns codes) read, as worst sample and the judged side of mean +/- 3 sigma (``signoff
+sim signoff/seaquad.toml dac --corner C``, extracted core, other blocks schematic):
+
+=======================  =================  =================
+Figure                   tt                 fast_hot
+=======================  =================  =================
+span_db                  6.67, 6.43         6.17, 5.89
+step_db                  0.92, 0.96         1.04, 1.13
+step_min_db              0.17, 0.15         0.12, 0.12
+iq_gain_db               0.46, 0.54         0.58, 0.63
+iq_phase_deg             2.29, 2.85         2.65, 2.96
+bb_offset_mv             5.80, 7.32         5.61, 7.21
+=======================  =================  =================
+
+The I/Q rows are judged at tt only. Two 3-sigma rows miss and stand in
+``signoff/pending``: the span at fast_hot (5.89 dB against 6 dB) and the I/Q gain at tt
+(0.54 dB against 0.5 dB). The two pull against each other through the current at code 0.
+
+- **Span at fast_hot, three attempts.** 1, DAC units of four times the area: 5.87 dB at
+  mean - 3 sigma, since the DAC gives only an eighth of the span variance (see the trim
+  DAC above). 2, a replica of a whole branch in four units: 5.89 dB on the merged design
+  (6.12 dB on the earlier core, codes 0, 1 and 15 only). 3, an offset of 16 units in
+  place of 17 (scratch worktree, 20 samples each at tt and fast_hot): the span reads
+  6.17 dB at mean - 3 sigma and is met, but dac_step_mismatch_fast_hot reads 1.29 dB
+  worst (1.38 dB at mean + 3 sigma) and iq_gain_mismatch 0.53 dB worst at tt, against
+  1.2 and 0.5 dB, so the offset stays at 17. The span at fast_hot is short because the
+  transconductor runs nearest strong inversion there (review item R4), and a smaller
+  offset, which widens it, raises the first step and the I/Q error at code 0.
+- **I/Q gain at 3 sigma, three attempts.** At code 0 the transconductors run in moderate
+  inversion, where their threshold offset moves the current most. Scratch runs of the
+  convert deck at code 0 with mismatch on one group of devices at a time (20 samples at
+  tt each, extracted core) put the sigma of the Q over I gain at 0.31 dB with the
+  transconductors alone, 0.04 dB with the loads, and under 0.01 dB with the switches or
+  with the coupling networks and followers. 1, four units a branch in place of two: the
+  length offset averages over twice the instances, but the threshold offset is scaled by
+  the same total area, and the worst of 20 samples read 0.71 against 0.55 dB on the old
+  DAC (switch row notes above). 2, a DAC offset of 17 units in place of 15, which raises
+  the current at code 0: 0.46 dB worst and 0.54 dB at mean + 3 sigma. 3, transconductors
+  and replica of L = 0.15 um (scratch, schematic, convert deck at code 0, 20 samples at
+  tt): the sigma of the Q over I gain fell from 0.181 to 0.165 dB, which would bring the
+  3-sigma figure to about 0.50 dB, while the gate capacitance on RFG grows by 15 % and
+  gm at a given current falls, which moves the match, the band tilt and the DAC span.
+  It was not taken. Halving the sigma takes four times the transconductor area at the
+  same inversion level, which the input match at RFG can't carry.
+- **I/Q read over one period.** The Q over I gain of one nominal dac run reads 0.05 to
+  0.08 dB at codes 8 to 15 (tt), where the convert deck's two periods read 0.004 dB. On a
+  40 ns run at code 12 (scratch), a fit over one 10 ns period swung by +/- 0.07 dB as
+  the window's start moved, with a period of 5 ns, while fits over 20 ns read within
+  0.002 dB. Fitting the tone's harmonics, LO - 100 MHz, 2 LO + 100 MHz or the LO's third
+  harmonic as well did not remove the swing, and a synthetic waveform with the same LO
+  feedthrough reads within 0.005 dB, so its cause is not found. The figure iq_gain_db of
+  the dac bench carries up to about 0.07 dB of it at a code, on the pessimistic side for
+  the row, which takes the largest magnitude.

@@ -111,10 +111,12 @@ layers. The outputs leave at the east edge as matched pairs, and VSS (Metal1) an
 The core's size, its DRC result in the kit's KLayout deck, its LVS result through Magic
 and netgen, and the planted layout fault (one LO buffer wired on to the other channel's
 switches, which must fail LVS) are in the datasheet, from the same run as the results
-below. Magic extracts
-every finger as a device of its own, which the kit's model gives the gate fringe of a
-whole device, so `make layout` merges the fingers of each schematic instance and both
-configurations simulate that netlist (design notes). The extracted wiring against the
+below. Magic extracts every finger as a device of its own, which is the physical count
+of gate edges. To keep the benches as fast as the schematic, `make layout` merges the
+fingers of each schematic instance and adds back, as capacitors from the gate to drain
+and source, the fringe that the kit's model takes away from a device of several fingers.
+Both configurations simulate that netlist, and the fingers bench holds it to Magic's
+per-finger netlist in CI (rows fringe_gain and fringe_s11). The extracted wiring against the
 schematic's estimates of the first cut, read from `build/extracted/rf_core.spice` as `make layout` writes it
 (Magic's capacitors only, without the gate fringe that the merge restores):
 
@@ -122,9 +124,18 @@ schematic's estimates of the first cut, read from `build/extracted/rf_core.spice
 |---|---|---|
 | RFG | 22 fF | 40.1 fF (the top-up capacitor is 28 fF a core to match) |
 | each LO pin | 15 fF | 5.3 fF |
-| each switch gate (LOIP, LOIN) | 9 fF | 15.1 and 15.0 fF, 7.7 fF of it in the LO buffer cell and its feed stub |
+| each switch gate (LOIP, LOIN) | 9 fF | 14.5 and 14.4 fF, 7.7 fF of it in the LO buffer cell and its feed stub |
 | each transconductor drain node (DP1 to DP4, DN1 to DN4) | 3 fF a branch | 1.7 fF a unit, at a quarter of the branch current |
-| each mixer output to the east edge | 6 fF | 15.5 fF, 4.4 fF of it at the filter capacitor's plate edges |
+| each mixer output to the east edge | 6 fF | 14.3 fF, 4.4 fF of it at the filter capacitor's plate edges |
+
+The switch gates miss their 12 fF budget and the outputs their 10 fF budget. Of each gate's
+14.5 fF, 7.7 fF lies in the LO buffer cell's own output strips and its feed stub, which
+leaves 4.3 fF for the feed and the row, which carry 6.8 fF with the mirrored straps and
+the track exchange at the centre line. Of each output's 14.3 fF, 4.4 fF is the filter capacitor's
+own plate edge and tab and 2.5 fF the switches' drain strips, which leaves 3.1 fF for the
+route to the east edge, where it carries 7.4 fF. Meeting both needs a new floorplan with the filter capacitors out
+of the LO feed's path and the buffers closer to the row (design notes, switch row). The
+extracted core is what every bench simulates, so the figures below carry this wiring.
 
 The coupling bench of `signoff/rf_core.toml` prints the wiring capacitance from each
 mixer output to each switch gate of its core, and the row `lo_coupling_match` holds IP and
