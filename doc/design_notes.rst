@@ -941,6 +941,31 @@ run (3657 s), the others are single runs.
   15 ns run lies nearer the 4 ps reference in span and step than the 20 ns run did.
   Trapezoidal integration was not taken: at 10 ps it costs what gear does, and at 12 or
   15 ps the span falls 0.15 dB.
+- **DAC codes of 10 ns at 200 MHz.** With the replica of a whole branch (below), VBIAS
+  settles in a few nanoseconds, and the 15 ns codes still cost 104 s of CPU a run, 44 runs
+  in CI. The dac deck now converts a 200 MHz tone and reads one period of it from 5 to
+  10 ns. Scratch runs of codes 0, 1, 8 and 15 for 40 ns each on the merged design, read as
+  the bench reads them and against four periods from 20 to 40 ns at 100 MHz:
+
+  ============================  ==============  ==============  =============  =============
+  Read                          Span tt, dB     Span fast_hot   Step tt, dB    Step fast_hot
+  ============================  ==============  ==============  =============  =============
+  100 MHz, 20 to 40 ns          6.83, 6.85      6.31, 6.32      0.792, 0.791   0.803, 0.795
+  100 MHz, 5 to 15 ns           6.85, 6.92      6.30, 6.33      0.791, 0.791   0.793, 0.774
+  200 MHz, 5 to 10 ns           6.85, 6.95      6.32, 6.34      0.793, 0.791   0.808, 0.779
+  200 MHz, 20 to 40 ns          6.86, 6.86      6.34, 6.33      0.794, 0.794   0.792, 0.779
+  ============================  ==============  ==============  =============  =============
+
+  The pairs are I and Q, and the step is that from code 0 to 1. The LO filter takes about
+  0.3 dB off every code alike at 200 MHz, so the ratios between codes read the same within
+  the scatter of a one-period read. The 20 samples at tt and fast_hot then read
+  iq_gain_mismatch 0.454 dB worst and 0.543 dB at mean + 3 sigma, the span at fast_hot
+  6.21 dB worst and 5.98 dB at mean - 3 sigma, and the step at fast_hot 1.02 dB worst and
+  1.08 dB at mean + 3 sigma, against 0.457, 0.542, 6.17, 5.89, 1.04 and 1.13 dB with the
+  15 ns codes at 100 MHz, each the same within the spread of 20 samples.
+- **The P1dB staircase.** Each step now lasts 20 ns and is read over its last tone
+  period with the LO feedthrough fitted out, where it lasted 30 ns and was read over two
+  periods. The datasheet's replay of the staircase calls the bench's own function.
 - **VBIAS after the LO starts.** At code 0 the replica current falls from 58.9 to 57.3 uA
   over the first 20 ns of a run from the operating point while VND, VPD and the mirror
   drain hold to 0.1 mV, so VBIAS settles 1.85 mV lower with the replica's time constant
@@ -1605,23 +1630,25 @@ Rows at 3 sigma that stay open
 
 The 20-sample dac runs on the merged design (four transconductor units a branch, 14 um
 filter capacitors, 3.3 nH coil, DAC offset of 17 units, a replica of a whole branch,
-15 ns codes) read, as worst sample and the judged side of mean +/- 3 sigma (``signoff
-sim signoff/seaquad.toml dac --corner C``, extracted core, other blocks schematic):
+codes of 10 ns at 200 MHz) read, as worst sample and the judged side of mean +/- 3 sigma
+(``signoff sim signoff/seaquad.toml dac --corner C``, extracted core, other blocks
+schematic):
 
 =======================  =================  =================
 Figure                   tt                 fast_hot
 =======================  =================  =================
-span_db                  6.67, 6.43         6.17, 5.89
-step_db                  0.92, 0.96         1.04, 1.13
-step_min_db              0.17, 0.15         0.12, 0.12
-iq_gain_db               0.46, 0.54         0.58, 0.63
-iq_phase_deg             2.29, 2.85         2.65, 2.96
+span_db                  6.71, 6.48         6.21, 5.98
+step_db                  0.91, 0.96         1.02, 1.08
+step_min_db              0.14, 0.11         0.11, 0.09
+iq_gain_db               0.45, 0.54         0.54, 0.59
+iq_phase_deg             2.49, 3.02         2.66, 3.30
 bb_offset_mv             5.80, 7.32         5.61, 7.21
 =======================  =================  =================
 
 The I/Q rows are judged at tt only. Two 3-sigma rows miss and stand in
-``signoff/pending``: the span at fast_hot (5.89 dB against 6 dB) and the I/Q gain at tt
-(0.54 dB against 0.5 dB). The two pull against each other through the current at code 0.
+``signoff/pending``: the span at fast_hot (5.98 dB against 6 dB) and the I/Q gain at tt
+(0.54 dB against 0.5 dB). The attempts below were judged with the 15 ns codes at 100 MHz,
+which read 5.89 and 0.54 dB. The two pull against each other through the current at code 0.
 
 - **Span at fast_hot, three attempts.** 1, DAC units of four times the area: 5.87 dB at
   mean - 3 sigma, since the DAC gives only an eighth of the span variance (see the trim

@@ -33,9 +33,10 @@ REACH_DROPS_DB = (1.0, 3.0)
 
 # P1dB staircase
 STAIR_DBM = (-30, -25, -20, -17.5, -15, -10, -7.5, -5, -2.5, 0, 2.5, 5)
-STAIR_FIRST_S = 30e-9
-STAIR_STEP_S = 30e-9
-STAIR_WINDOW_S = 20e-9
+# each step settles for 10 ns and is read over one tone period with the LO feedthrough fitted out
+STAIR_FIRST_S = 20e-9
+STAIR_STEP_S = 20e-9
+STAIR_WINDOW_S = 10e-9
 HEADROOM_DBM = -15
 
 # wake-up
@@ -273,6 +274,16 @@ def staircase_source(lo_hz):
     return f"Brf rfs 0 v = pwl(time, {pairs}) * sin(2*3.14159265*{lo_hz + TONE_HZ:.9g}*time)"
 
 
+def staircase_gains(t, v):
+    """Conversion gain in dB at each step of the staircase, over the step's last tone period."""
+    gains = []
+    for step, p_dbm in enumerate(STAIR_DBM):
+        end = STAIR_FIRST_S + STAIR_STEP_S * step
+        phasor = detrended_tone(t, v, TONE_HZ, end - STAIR_WINDOW_S, end, lo_hz=TRIM_LO_HZ)
+        gains.append(measure.conversion_gain_db(abs(phasor), p_dbm))
+    return gains
+
+
 def p1db():
     corner = Corner()
     code = trimmed_code(corner)
@@ -286,14 +297,11 @@ def p1db():
     worst_points = []
     sink_vds = None
     for channel in (1, 2):
-        gains = []
-        for step, p_dbm in enumerate(STAIR_DBM):
-            end = STAIR_FIRST_S + STAIR_STEP_S * step
-            phasor = detrended_tone(t, data[channel], TONE_HZ, end - STAIR_WINDOW_S, end)
-            gains.append(measure.conversion_gain_db(abs(phasor), p_dbm))
-            if p_dbm == HEADROOM_DBM and channel == 1:
-                window = (t >= end - STAIR_WINDOW_S) & (t <= end)
-                sink_vds = min(float(pin[window].min()) for pin in data[3:7])
+        gains = staircase_gains(t, data[channel])
+        if channel == 1:
+            end = STAIR_FIRST_S + STAIR_STEP_S * STAIR_DBM.index(HEADROOM_DBM)
+            window = (t >= end - STAIR_WINDOW_S) & (t <= end)
+            sink_vds = min(float(pin[window].min()) for pin in data[3:7])
         print("p1db: channel {} gains {}".format("IQ"[channel - 1], " ".join(f"{g:.2f}" for g in gains)),
               flush=True)
         worst_points.append(measure.p1db(list(STAIR_DBM), gains))

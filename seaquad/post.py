@@ -8,7 +8,7 @@ from pathlib import Path
 from seaquad import measure
 from seaquad.measure import MeasureError
 from seaquad.benches import detrended_tone
-from seaquad.run import BANDS_HZ, RF_DBM, TONE_HZ, TRIM_LO_HZ
+from seaquad.run import BANDS_HZ, RF_DBM, ROOT, TONE_HZ, TRIM_LO_HZ, read_params
 
 S11_BANDS_HZ = BANDS_HZ
 S11_OFFSETS_HZ = (-240e6, 100e6, 240e6)
@@ -183,7 +183,8 @@ def lostart(arguments):
 
 # trim DAC, as driven by benches/dac.sp
 DAC_CODES = 16
-DAC_WINDOW_S = (5e-9, 15e-9)
+DAC_WINDOW_S = (5e-9, 10e-9)
+DAC_TONE_HZ = read_params(ROOT / "benches/dac.sp", ("fdac",))["fdac"]
 
 
 def dac(arguments):
@@ -193,7 +194,7 @@ def dac(arguments):
     for code in range(DAC_CODES):
         data = measure.read_wrdata(folder / f"dac_code{code}", 2)
         t = data[0]
-        pair = [detrended_tone(t, v, arguments.tone, *DAC_WINDOW_S, lo_hz=arguments.lo) for v in data[1:]]
+        pair = [detrended_tone(t, v, DAC_TONE_HZ, *DAC_WINDOW_S, lo_hz=arguments.lo) for v in data[1:]]
         gains.append([measure.conversion_gain_db(abs(phasor), arguments.prf) for phasor in pair])
         phasors.append(pair)
         offsets.append([operating_point(t, v) for v in data[1:]])

@@ -378,10 +378,10 @@ def test_staircase_of_a_missing_column_fails(tmp_path):
         datasheet.staircase_gains(path)
 
 
-def tone_run(path, gains_db, stop, step=0.05e-9):
+def tone_run(path, gains_db, stop, step=0.05e-9, tone=bench_run.TONE_HZ):
     """I and Q tones at the given conversion gains from the operating point to stop."""
     t = np.arange(0, stop + 1e-15, step)
-    phase = 2 * math.pi * bench_run.TONE_HZ * t + 0.7
+    phase = 2 * math.pi * tone * t + 0.7
     columns = [half_source(bench_run.RF_DBM) * 10 ** (gain / 20) * np.cos(phase + index * math.pi / 2)
                for index, gain in enumerate(gains_db)]
     write(path, t, columns)
@@ -389,7 +389,8 @@ def tone_run(path, gains_db, stop, step=0.05e-9):
 
 def test_dac_gains_of_known_codes(tmp_path):
     for code in range(post.DAC_CODES):
-        tone_run(tmp_path / f"dac_code{code}", (1.0 + 0.45 * code, 0.9 + 0.45 * code), post.DAC_WINDOW_S[1])
+        tone_run(tmp_path / f"dac_code{code}", (1.0 + 0.45 * code, 0.9 + 0.45 * code), post.DAC_WINDOW_S[1],
+                 tone=post.DAC_TONE_HZ)
     gains = datasheet.dac_gains(tmp_path, {"tone": bench_run.TONE_HZ, "prf": bench_run.RF_DBM, "lo": 3.96e9})
     assert [pair[0] for pair in gains] == pytest.approx([1.0 + 0.45 * code for code in range(16)], abs=0.01)
     assert [pair[1] for pair in gains] == pytest.approx([0.9 + 0.45 * code for code in range(16)], abs=0.01)

@@ -256,7 +256,7 @@ def dac_runs(folder, q_gain_db=0.3, q_phase_deg=88.0, offset=0.005):
     envelope = 1 - np.exp(-t / 0.5e-9)
     for code in range(16):
         amplitude = 0.01 * 10 ** ((2.0 + 0.5 * code) / 20) * envelope
-        phase = 2 * math.pi * 100e6 * t + 0.3
+        phase = 2 * math.pi * post.DAC_TONE_HZ * t + 0.3
         i_wave = amplitude * np.cos(phase) + 1e-3 * t / 30e-9
         q_wave = amplitude * 10 ** (q_gain_db / 20) * np.cos(phase + math.radians(q_phase_deg)) + offset
         write(folder / f"dac_code{code}", t, [i_wave, q_wave])

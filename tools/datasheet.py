@@ -744,7 +744,8 @@ def deck_code(folder):
 
 def dac_gains(folder, options):
     """[(I, Q)] conversion gains of the 16 codes of a dac run."""
-    tone, prf, lo_hz = (need(options, name, "dac") for name in ("tone", "prf", "lo"))
+    prf, lo_hz = (need(options, name, "dac") for name in ("prf", "lo"))
+    tone = post.DAC_TONE_HZ
     gains = []
     for code in range(post.DAC_CODES):
         data = read_waveform(folder / f"dac_code{code}", 2)
@@ -799,15 +800,10 @@ def staircase_gains(path):
     t = data[0]
     curves = []
     for channel in (1, 2):
-        gains = []
-        for step, p_dbm in enumerate(benches.STAIR_DBM):
-            end = benches.STAIR_FIRST_S + benches.STAIR_STEP_S * step
-            try:
-                phasor = benches.detrended_tone(t, data[channel], bench_run.TONE_HZ, end - benches.STAIR_WINDOW_S, end)
-                gains.append(measure.conversion_gain_db(abs(phasor), p_dbm))
-            except MeasureError as error:
-                raise DatasheetError(f"{path}: step {p_dbm} dBm: {error}") from None
-        curves.append(gains)
+        try:
+            curves.append(benches.staircase_gains(t, data[channel]))
+        except MeasureError as error:
+            raise DatasheetError(f"{path}: {error}") from None
     return list(benches.STAIR_DBM), curves
 
 
@@ -1059,7 +1055,7 @@ class Sheet:
         axes.set_xticks(range(post.DAC_CODES))
         plot = Plot("gain_code", plot_label("dac bench", self.ordered(self.dac), self.source("dac")),
                     f"Conversion gain of I and Q against trim code at each corner, RF "
-                    f"{options['prf']:g} dBm at LO + {options['tone'] / 1e6:g} MHz, LO {options['lo'] / 1e9:g} GHz "
+                    f"{options['prf']:g} dBm at LO + {post.DAC_TONE_HZ / 1e6:g} MHz, LO {options['lo'] / 1e9:g} GHz "
                     f"(dac bench, {self.source('dac')} core).")
         self.finish(figure, axes, folder, ("trim code (T3..T0)", "conversion gain (dB)"),
                     {"ncol": 4, "loc": "lower right"}, plot)
