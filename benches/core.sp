@@ -13,7 +13,7 @@ Ven ens 0 {vdd}
 
 .control
 save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
-tran 2p 60n 0 10p
+tran 2p 30n 0 10p
 let vi = v(xdut.ip) - v(xdut.in)
 let vq = v(xdut.qp) - v(xdut.qn)
 wrdata out.txt vi vq

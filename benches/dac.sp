@@ -1,7 +1,7 @@
 Seaquad trim DAC: conversion gain at each of the 16 codes
 
 * Each code starts from its own operating point. The post reads a 200 MHz tone over its
-* last period (5 to 10 ns) with the LO and RF feedthrough fitted out. The DAC's span and
+* last period (4 to 9 ns) with the LO and RF feedthrough fitted out. The DAC's span and
 * steps are ratios between codes, which read the same as at 100 MHz within a few hundredths
 * of a dB (design notes), at two thirds of the cost.
 .include benches/stimulus.inc
@@ -19,7 +19,7 @@ while k < 16
   alterparam code = $&k
   reset
   save v(bbip) v(bbin) v(bbqp) v(bbqn)
-  tran 2p 10n 0 10p
+  tran 2p 9n 0 10p
   let vi = v(bbip) - v(bbin)
   let vq = v(bbqp) - v(bbqn)
   wrdata dac_code$&const.k vi vq

@@ -9,15 +9,15 @@ Vrf rfs 0 dc 0 sin(0 {arf} {frf})
 Ven ens 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 
 .control
-* The supply current still falls slowly after 40 ns, so the window at 100 ns reads a
+* The supply current still falls slowly after 40 ns, so the window at 60 ns reads a
 * little high.
 save i(vdd) v(bbip) v(bbin) v(bbqp) v(bbqn)
-tran 2p 120n 0 10p
-meas tran supply avg i(vdd) from=100n to=120n
-meas tran pin_ip avg v(bbip) from=100n to=120n
-meas tran pin_in avg v(bbin) from=100n to=120n
-meas tran pin_qp avg v(bbqp) from=100n to=120n
-meas tran pin_qn avg v(bbqn) from=100n to=120n
+tran 2p 80n 0 10p
+meas tran supply avg i(vdd) from=60n to=80n
+meas tran pin_ip avg v(bbip) from=60n to=80n
+meas tran pin_in avg v(bbin) from=60n to=80n
+meas tran pin_qp avg v(bbqp) from=60n to=80n
+meas tran pin_qn avg v(bbqn) from=60n to=80n
 
 * pin currents into the 10 kohm loads
 let bbip_ua = pin_ip / 10k * 1e6

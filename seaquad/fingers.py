@@ -6,7 +6,7 @@ from seaquad import measure
 from seaquad.extracted import cell_lines, merge_fingers, schematic_instances
 from seaquad.measure import MeasureError
 from seaquad.post import convert_phasors, s11_tones
-from seaquad.run import RF_DBM, ROOT, TONE_HZ, Corner, run_deck
+from seaquad.run import RF_DBM, ROOT, TONE_HZ, TRIM_LO_HZ, Corner, run_deck
 
 CELL = "rf_core"
 PER_FINGER = ROOT / "build/extracted/rf_core.spice"
@@ -90,7 +90,7 @@ def main():
         figures = {}
         for label, run in (("merged", corner), ("per-finger", other)):
             folder = run_deck(run, f"convert_{label}", DECKS["convert"])
-            _, gains = convert_phasors(folder, TONE_HZ, RF_DBM, START_S)
+            _, gains = convert_phasors(folder, TONE_HZ, RF_DBM, START_S, TRIM_LO_HZ)
             folder = run_deck(run, f"s11_{label}", DECKS["s11"])
             tones = s11_tones(folder, START_S)
             print(f"fingers: {label}: I {gains[0]:.3f} dB, Q {gains[1]:.3f} dB, "

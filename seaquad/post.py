@@ -21,16 +21,17 @@ def run_folder():
         raise MeasureError("SIGNOFF_DIR is not set") from None
 
 
-def convert_phasors(folder, tone, prf, start):
-    """Tone phasors and gains in dB of I and Q, from a convert deck's out.txt."""
+def convert_phasors(folder, tone, prf, start, lo_hz):
+    """Tone phasors and gains in dB of I and Q, from a convert deck's out.txt, with the LO
+    feedthrough at lo_hz fitted out."""
     data = measure.read_wrdata(folder / "out.txt", 2)
     t = data[0]
-    phasors = [detrended_tone(t, v, tone, start, t[-1]) for v in data[1:]]
+    phasors = [detrended_tone(t, v, tone, start, t[-1], lo_hz=lo_hz) for v in data[1:]]
     return phasors, [measure.conversion_gain_db(abs(phasor), prf) for phasor in phasors]
 
 
 def convert(arguments):
-    phasors, gains = convert_phasors(run_folder(), arguments.tone, arguments.prf, arguments.start)
+    phasors, gains = convert_phasors(run_folder(), arguments.tone, arguments.prf, arguments.start, arguments.lo)
 
     # Q leads I by 90 degrees when the RF lies above the LO and LO90 lags LO0, as on the board
     iq_gain, quad_phase = measure.iq_balance(*phasors)
@@ -183,7 +184,7 @@ def lostart(arguments):
 
 # trim DAC, as driven by benches/dac.sp
 DAC_CODES = 16
-DAC_WINDOW_S = (5e-9, 10e-9)
+DAC_WINDOW_S = (4e-9, 9e-9)
 DAC_TONE_HZ = read_params(ROOT / "benches/dac.sp", ("fdac",))["fdac"]
 
 

@@ -159,13 +159,18 @@ def convert_run(folder, gain_i_db, gain_q_db, q_phase_deg):
     half_source = 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (-30 / 10)) / 2
     drift = 0.02 + 0.1 * t / 60e-9
     phase = 2 * math.pi * 100e6 * t + 0.4
-    vi = half_source * 10 ** (gain_i_db / 20) * np.cos(phase) + drift
-    vq = half_source * 10 ** (gain_q_db / 20) * np.cos(phase + math.radians(q_phase_deg)) - drift
+    # LO feedthrough as large as the tone, over a window that holds no whole number of its periods
+    feedthrough = 0.03 * np.cos(2 * math.pi * CONVERT_LO_HZ * t + 1.1)
+    vi = half_source * 10 ** (gain_i_db / 20) * np.cos(phase) + drift + feedthrough
+    vq = half_source * 10 ** (gain_q_db / 20) * np.cos(phase + math.radians(q_phase_deg)) - drift - feedthrough
     write(folder / "out.txt", t, [vi, vq])
 
 
+CONVERT_LO_HZ = 4.488e9
+
+
 def convert_arguments():
-    return argparse.Namespace(tone=100e6, prf=-30.0, start=20e-9)
+    return argparse.Namespace(tone=100e6, prf=-30.0, start=20e-9, lo=CONVERT_LO_HZ)
 
 
 @pytest.mark.parametrize("q_phase, expected", [(90.0, 90.0), (84.0, 84.0), (96.0, 96.0), (-90.0, -90.0)])
