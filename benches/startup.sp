@@ -35,12 +35,16 @@ tran 0.1n 1200n 0 1n
 wrdata start_edge.txt v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
 
 * EN rising at 0.7 V of a 10 us ramp
+* Each ramp run sets a tighter tolerance after its reset, which clears it. It keeps ngspice
+* through EN's edge part-way up the ramp, where at ss with bcs passives the 4 ns step gave
+* "timestep too small" at the RF port.
 alterparam tr=10u
 alterparam ven1=0.7
 alterparam ven2=1.5
 alterparam ven3=1.6
 alterparam dip=0
 reset
+option reltol=1e-4
 save v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
 tran 1n 10.6u 0 4n
 wrdata start_ramp07.txt v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
@@ -48,6 +52,7 @@ wrdata start_ramp07.txt v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xd
 * EN rising at 0.9 V
 alterparam ven1=0.9
 reset
+option reltol=1e-4
 save v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
 tran 1n 10.6u 0 4n
 wrdata start_ramp09.txt v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
@@ -58,6 +63,7 @@ alterparam ven2=0.8
 alterparam ven3=0.9
 alterparam dip=1
 reset
+option reltol=1e-4
 save v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
 tran 1n 10.6u 0 4n
 wrdata start_toggle.txt v(xdut.vbias) v(xdut.vcm) v(xdut.vsf) v(xdut.wake) @n.xdut.xbias.xmb1.nsg13_lv_nmos[ids]
