@@ -783,35 +783,42 @@ Crossings
 ---------
 
 The four corners pair the slow process with low supply and the fast process with high
-supply and heat. The crossings that the ranges also allow were run once, outside CI,
-with ``make crossings JOBS=3`` (``signoff run -j 3 crossings/crossings.toml``), on the
-extracted core with the other blocks as schematics. Each bench that trims runs at the
-code that the trim bench finds on that process at 27 C and 1.2 V (the corner's
-``trimmed`` parameter: 5 on ss, 6 on ff). The run ended in SIGNOFF PASS, with every row
-at the limits of ``signoff/seaquad.toml`` (the lowest quiescent pin at the limit of
-headroom_mismatch).
+supply and heat. The crossings that the ranges also allow are run outside CI with ``make
+crossings JOBS=8`` (``signoff run -j 8 crossings/crossings.toml``), on the extracted core
+with the other blocks as schematics. Each bench that trims runs at the code that the trim
+bench finds on that process at 27 C and 1.2 V (the corner's ``trimmed`` parameter: 4 on
+ss, 5 on ff). The run on the design of this table (commit after 46e34c0 with the startup
+fix below, 2026-12-23) ended in SIGNOFF PASS, with every row at the limits of
+``signoff/seaquad.toml`` (the lowest quiescent pin at the limit of headroom_mismatch).
 
-=============  ============================  =====  =====  =====  =====  =====  =====  =====  =====  =====
-Corner         Devices, supply, temperature  Gain   LO     Bias   Rearm  HP     P1dB   Sink   Pin    Off
-=============  ============================  =====  =====  =====  =====  =====  =====  =====  =====  =====
-slow_cold      ss, 1.08 V, -40 C, wcs        4.63   3.4    39.9   1.000  1.05   -1.8   0.250  0.341  0.13
-fast_hot_low   ff, 1.08 V, 85 C, bcs         3.13   1.7    30.3   1.000  2.79   0.5    0.363  0.415  2.25
-fast_cold      ff, 1.32 V, -40 C, bcs        5.12   1.4    24.2   1.000  2.11   1.8    0.362  0.429  0.14
-slow_cold_bcs  ss, 1.08 V, -40 C, bcs        4.20   2.8    30.7   1.000  2.11   -3.2   0.269  0.345  0.12
-slow_hot_bcs   ss, 1.08 V, 85 C, bcs         3.91   2.7    30.5   1.000  2.79   -4.2   0.337  0.399  0.27
-fast_hot_wcs   ff, 1.08 V, 85 C, wcs         3.63   2.1    39.3   1.000  1.39   1.0    0.345  0.401  2.26
-=============  ============================  =====  =====  =====  =====  =====  =====  =====  =====  =====
+=============  ============================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Corner         Devices, supply, temperature  Gain   250    LO     Bias   Rearm  HP     P1dB   Sink   Pin    Off
+=============  ============================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+slow_cold      ss, 1.08 V, -40 C, wcs        4.57   3.80   4.5    45.7   1.000  1.06   -3.7   0.241  0.343  0.33
+fast_hot_low   ff, 1.08 V, 85 C, bcs         2.89   2.35   2.2    38.4   1.000  2.81   -1.6   0.360  0.412  2.90
+fast_cold      ff, 1.32 V, -40 C, bcs        4.85   4.38   1.8    29.3   1.000  2.13   -0.3   0.358  0.426  0.35
+slow_cold_bcs  ss, 1.08 V, -40 C, bcs        3.92   3.43   3.6    36.1   1.000  2.13   -6.4   0.260  0.347  0.27
+slow_hot_bcs   ss, 1.08 V, 85 C, bcs         3.63   3.17   3.6    37.7   1.000  2.81   -6.8   0.330  0.400  0.56
+fast_hot_wcs   ff, 1.08 V, 85 C, wcs         3.51   2.70   2.7    45.7   1.000  1.40   -0.4   0.340  0.398  2.94
+=============  ============================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-The columns are the worst conversion gain over I, Q and the three bands (dB, gain
-bench), the LO buffer start-up (ns, lostart), the bias start-up (ns, startup), the
-WAKE re-arm ratio, the high-pass corner (MHz, baseband), P1dB (dBm) and the sink's
-drain-source voltage at -15 dBm (V, p1db), the lowest quiescent pin (V, headroom)
-and the power-down current (uA, powerdown). fast_hot_low is the case of review item
-V4. On the extracted core it converts at 3.13 dB, 1.1 dB over the limit, where the
-schematic of the first cut gave 2.82 dB at code 5. The lowest P1dB (-4.2 dBm) is at ss
-devices with bcs passives and 85 C, 11 dB over its limit. The first run of this table,
-on the schematic before the band tilt and drain-node work, gave 2.82 dB at
-fast_hot_low and -5.6 dBm at slow_hot_bcs.
+The columns are the worst conversion gain over I, Q and the three bands at 100 MHz and at
+250 MHz (dB, gain bench), the LO buffer start-up (ns, lostart), the bias start-up (ns,
+startup), the WAKE re-arm ratio, the high-pass corner (MHz, baseband), P1dB (dBm) and the
+sink's drain-source voltage at -15 dBm (V, p1db), the lowest quiescent pin (V, headroom)
+and the power-down current (uA, powerdown). The largest difference between the 250 MHz
+and 100 MHz gains is 0.81 dB at fast_hot_wcs (row flatness, at most 1 dB). fast_hot_low
+is the case of review item V4; it converts at 2.89 dB, 0.9 dB over the limit, against
+3.13 dB before the gate fringe was restored and the filter capacitors were narrowed. The
+lowest P1dB (-6.8 dBm) is at ss devices with bcs passives and 85 C, 8 dB over its limit.
+
+- **Timestep too small on a ramp.** The first crossings run of this design stopped in the
+  startup bench at slow_cold_bcs, in the case where EN goes high again at 0.9 V of the
+  10 us supply ramp: ngspice reported "timestep too small" at the RF port at 8.40 us.
+  A scratch copy of that case ran through with ``reltol=1e-4`` (3442 time points against
+  2347) or with a 2 ns largest step (5534). The ramp runs now set ``reltol=1e-4`` after
+  each ``reset``, since ``reset`` clears an ``option`` set in the control block. The
+  bench then reads 36.8, 45.7 and 38.1 ns at tt, slow_cold and fast_hot, as before.
 
 Simulation cost
 ---------------
