@@ -787,8 +787,7 @@ supply and heat. The crossings that the ranges also allow are run outside CI wit
 crossings JOBS=8`` (``signoff run -j 8 crossings/crossings.toml``), on the extracted core
 with the other blocks as schematics. Each bench that trims runs at the code that the trim
 bench finds on that process at 27 C and 1.2 V (the corner's ``trimmed`` parameter: 4 on
-ss, 5 on ff). The run on the design of this table (commit after 46e34c0 with the startup
-fix below, 2026-12-23) ended in SIGNOFF PASS, with every row at the limits of
+ss, 5 on ff). The run of commit 6b00b6a (2026-12-23) ended in SIGNOFF PASS, with every row at the limits of
 ``signoff/seaquad.toml`` (the lowest quiescent pin at the limit of headroom_mismatch).
 
 =============  ============================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
