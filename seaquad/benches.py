@@ -7,13 +7,17 @@ import numpy as np
 
 from seaquad import measure
 from seaquad.measure import MeasureError
-from seaquad.run import (BANDS_HZ, PROBE_S, RF_DBM, RUN_S, SETTLE_S, TARGET_DB, TONE_HZ, TRIM_LO_HZ,
+from seaquad.run import (BANDS_HZ, RF_DBM, RUN_S, SETTLE_S, TARGET_DB, TONE_HZ, TRIM_LO_HZ, TRIM_PROBE_S,
+                         TRIM_PROBE_START_S,
                          UNTRIMMED_CODE, Corner, simulate)
 from seaquad.trim import search
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
 TRAN = "tran 2p {stop} 0 10p"
+# The wake and P1dB figures are ratios of amplitudes within runs of one step, so the
+# damping of a longer step cancels in them.
+RELATIVE_TRAN = "tran 2p {stop} 0 12p"
 OUTPUTS = ("v(bbip)-v(bbin)", "v(bbqp)-v(bbqn)")
 
 # baseband tones of the gain bench, the tester's and one near the edge of a 528 MHz channel
@@ -46,6 +50,8 @@ WAKE_RUN_S = 170e-9
 WAKE_LO_HZ = 3.432e9
 # the one-period window slides in 0.25 ns steps, finer than the spread of the mismatch samples
 WAKE_STEPS = 40
+# the settled run, read over one tone period from 10 ns
+WAKE_SETTLED_S = 20e-9
 
 
 def rf_tone(p_dbm, freq):
@@ -121,23 +127,24 @@ def check_bias(folder):
 
 
 def converted_tones(corner, name, code, lo_hz, tones, vdd=None, temp=None, extra_saves=(), stop=RUN_S, tran=TRAN,
-                    p_dbm=RF_DBM, phases_deg=None):
+                    p_dbm=RF_DBM, phases_deg=None, start=SETTLE_S):
     """[I, Q] gains in dB at each baseband tone, and the data, from one run from the operating point."""
     params = {"code": code, "flo": lo_hz}
     saves = OUTPUTS + tuple(extra_saves)
     folder = simulate(corner, name, params, rf_tones(p_dbm, lo_hz, tones, phases_deg) + "\n" + en_high(),
                       control(stop, saves, tran=tran), vdd=vdd, temp=temp)
     check_bias(folder)
-    gains, data = tone_gains(folder, p_dbm, SETTLE_S, stop, len(saves), lo_hz=lo_hz, tones=tones)
+    gains, data = tone_gains(folder, p_dbm, start, stop, len(saves), lo_hz=lo_hz, tones=tones)
     for tone, pair in zip(tones, gains):
         print(f"{name}: code {code}, LO {lo_hz / 1e9:.3f} GHz, {tone / 1e6:g} MHz, I {pair[0]:.3f} dB, "
               f"Q {pair[1]:.3f} dB", flush=True)
     return gains, data
 
 
-def converted(corner, name, code, lo_hz, vdd=None, temp=None, extra_saves=(), stop=RUN_S, tran=TRAN):
+def converted(corner, name, code, lo_hz, vdd=None, temp=None, extra_saves=(), stop=RUN_S, tran=TRAN, start=SETTLE_S):
     """Gains of I and Q in dB at the tester tone, and the data, from one run from the operating point."""
-    gains, data = converted_tones(corner, name, code, lo_hz, (TONE_HZ,), vdd, temp, extra_saves, stop, tran)
+    gains, data = converted_tones(corner, name, code, lo_hz, (TONE_HZ,), vdd, temp, extra_saves, stop, tran,
+                                  start=start)
     return gains[0], data
 
 
@@ -147,7 +154,7 @@ def trim_search(corner, name):
 
     def probe(code):
         gains, _ = converted(corner, f"{name}_code{code}", code, TRIM_LO_HZ, vdd=TRIM_VDD, temp=TRIM_TEMP,
-                             stop=PROBE_S)
+                             stop=TRIM_PROBE_S, start=TRIM_PROBE_START_S)
         results[code] = gains
         return float(np.mean(gains))
 
@@ -290,7 +297,7 @@ def p1db():
     stop = STAIR_FIRST_S + STAIR_STEP_S * (len(STAIR_DBM) - 1)
     saves = OUTPUTS + ("v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)")
     folder = simulate(corner, "staircase", {"code": code, "flo": TRIM_LO_HZ},
-                      staircase_source(TRIM_LO_HZ) + "\n" + en_high(), control(stop, saves))
+                      staircase_source(TRIM_LO_HZ) + "\n" + en_high(), control(stop, saves, tran=RELATIVE_TRAN))
     check_bias(folder)
     data = measure.read_wrdata(folder / "out.txt", len(saves))
     t = data[0]
@@ -334,7 +341,7 @@ def wake_times(t, channels, targets, offsets):
 def wake():
     corner = Corner()
     code = trimmed_code(corner)
-    settled, reference = converted(corner, "settled", code, WAKE_LO_HZ)
+    settled, reference = converted(corner, "settled", code, WAKE_LO_HZ, tran=RELATIVE_TRAN, stop=WAKE_SETTLED_S)
     targets = [measure.available_voc(RF_DBM) / 2 * 10 ** (gain / 20) for gain in settled]
 
     offsets = settled_offsets(reference)
@@ -342,7 +349,7 @@ def wake():
     sources = rf_tone(RF_DBM, WAKE_LO_HZ + TONE_HZ) + "\n" + \
         f"Ven ens 0 pwl(0 0 {WAKE_EN_S:.6g} 0 {WAKE_EN_S + 100e-12:.6g} {{vdd}})"
     folder = simulate(corner, "wake", {"code": code, "flo": WAKE_LO_HZ}, sources,
-                      "\n".join(["save v(bbip) v(bbin) v(bbqp) v(bbqn)", TRAN.format(stop=f"{WAKE_RUN_S:.9g}"),
+                      "\n".join(["save v(bbip) v(bbin) v(bbqp) v(bbqn)", RELATIVE_TRAN.format(stop=f"{WAKE_RUN_S:.9g}"),
                                  "let out0 = v(bbip)-v(bbin)", "let out1 = v(bbqp)-v(bbqn)",
                                  "wrdata out.txt out0 out1"]))
     data = measure.read_wrdata(folder / "out.txt", 2)

@@ -65,12 +65,6 @@ def swapped(netlist_text, per_finger_text, cell=CELL):
     return "\n".join(out) + "\n"
 
 
-def largest_difference(first, second):
-    if len(first) != len(second) or not first:
-        raise MeasureError(f"fingers: {len(first)} figures against {len(second)}")
-    return measure.worst([abs(a - b) for a, b in zip(first, second)], "max")
-
-
 def main():
     try:
         corner = Corner()
@@ -97,8 +91,8 @@ def main():
                   f"S11 worst {max(tones):.2f} dB", flush=True)
             figures[label] = (gains, tones)
 
-        measure.print_figure("gain_diff_db", largest_difference(figures["merged"][0], figures["per-finger"][0]))
-        measure.print_figure("s11_diff_db", largest_difference(figures["merged"][1], figures["per-finger"][1]))
+        measure.print_figure("gain_diff_db", measure.largest_difference(figures["merged"][0], figures["per-finger"][0]))
+        measure.print_figure("s11_diff_db", measure.largest_difference(figures["merged"][1], figures["per-finger"][1]))
     except MeasureError as error:
         sys.exit(f"fingers: {error}")
 

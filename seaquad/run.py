@@ -52,8 +52,13 @@ BANDS_HZ = (3.432e9, 3.96e9, 4.488e9)
 SETTLE_S = 10e-9
 RUN_S = 30e-9
 
-# trim probes, one baseband period with the LO feedthrough fitted out
+# one baseband period with the LO feedthrough fitted out, for the model bench's conversions
 PROBE_S = 20e-9
+
+# trim probes, one baseband period from 5 ns with the LO feedthrough fitted out
+# The replica of a whole branch settles VBIAS within a few nanoseconds of the LO's start.
+TRIM_PROBE_START_S = 5e-9
+TRIM_PROBE_S = 15e-9
 
 
 class Corner:

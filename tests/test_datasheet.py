@@ -415,7 +415,7 @@ def test_dac_gains_need_their_post_options(tmp_path):
 def probes(folder, table):
     for index, code in enumerate(table):
         tone_run(folder / f"{index + 1:02d}_trim_code{code}" / "out.txt", (table[code], table[code]),
-                 bench_run.PROBE_S)
+                 bench_run.TRIM_PROBE_S)
 
 
 def test_trim_replay_finds_the_code_of_a_known_table(tmp_path):

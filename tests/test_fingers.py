@@ -51,15 +51,3 @@ def test_swap_replaces_only_the_cell():
 def test_missing_or_doubled_cells_fail(netlist_text, per_finger_text):
     with pytest.raises(MeasureError):
         fingers.swapped(netlist_text, per_finger_text, cell="top")
-
-
-def test_largest_difference_in_both_orders():
-    assert fingers.largest_difference([5.73, 5.74], [5.70, 5.80]) == pytest.approx(0.06)
-    assert fingers.largest_difference([5.70, 5.80], [5.73, 5.74]) == pytest.approx(0.06)
-    assert fingers.largest_difference([-9.0, -12.0], [-9.2, -12.0]) == pytest.approx(0.2)
-    with pytest.raises(MeasureError):
-        fingers.largest_difference([1.0], [1.0, 2.0])
-    with pytest.raises(MeasureError):
-        fingers.largest_difference([], [])
-    with pytest.raises(MeasureError):
-        fingers.largest_difference([float("nan")], [1.0])

@@ -66,7 +66,7 @@ class FakeCorner:
 
 
 def fake_converted(calls):
-    def converted(corner, name, code, lo_hz, vdd=None, temp=None, extra_saves=(), stop=None):
+    def converted(corner, name, code, lo_hz, vdd=None, temp=None, extra_saves=(), stop=None, start=None):
         calls.append((code, lo_hz, vdd, temp))
         gain = 1.0 + 0.5 * code + TILT_DB[lo_hz]
         return [gain, gain + 0.02], None

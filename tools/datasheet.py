@@ -722,11 +722,11 @@ def read_waveform(path, columns):
         raise DatasheetError(str(error)) from None
 
 
-def tone_gain_pair(folder, stop, columns, lo_hz, tones=(bench_run.TONE_HZ,)):
+def tone_gain_pair(folder, stop, columns, lo_hz, tones=(bench_run.TONE_HZ,), start=bench_run.SETTLE_S):
     """I and Q conversion gains at the first tone of one run from the operating point, as
     benches.converted_tones reads them, with the gains at every tone after them."""
     try:
-        gains, data = benches.tone_gains(folder, bench_run.RF_DBM, bench_run.SETTLE_S, stop, columns, lo_hz=lo_hz,
+        gains, data = benches.tone_gains(folder, bench_run.RF_DBM, start, stop, columns, lo_hz=lo_hz,
                                          tones=tones)
     except MeasureError as error:
         raise DatasheetError(f"{folder}: {error}") from None
@@ -784,7 +784,8 @@ def trim_replay(folder):
         matches = sorted(folder.glob(f"*_trim_code{code}"))
         if len(matches) != 1:
             raise DatasheetError(f"{folder}: the search asks for code {code}, which the run did not probe")
-        gains[code] = tone_gain_pair(matches[0], bench_run.PROBE_S, 2, bench_run.TRIM_LO_HZ)
+        gains[code] = tone_gain_pair(matches[0], bench_run.TRIM_PROBE_S, 2, bench_run.TRIM_LO_HZ,
+                                     start=bench_run.TRIM_PROBE_START_S)
         return sum(gains[code]) / 2
 
     try:
@@ -827,7 +828,7 @@ def s11_points(folder, start):
 def wake_replay(folder):
     """Time, I and Q of the wake run, and the wake time of each channel as the wake bench judges it."""
     settled_folder = one_folder(folder, "*_settled")
-    settled = tone_gain_pair(settled_folder, bench_run.RUN_S, 2, benches.WAKE_LO_HZ)
+    settled = tone_gain_pair(settled_folder, benches.WAKE_SETTLED_S, 2, benches.WAKE_LO_HZ)
     t, *channels = read_waveform(one_folder(folder, "*_wake") / "out.txt", 2)
     targets = [measure.available_voc(bench_run.RF_DBM) / 2 * 10 ** (gain / 20) for gain in settled]
     try:
@@ -1337,8 +1338,8 @@ def block_trim(sheet):
         ["LO", f"{bench_run.TRIM_LO_HZ / 1e9:g} GHz"],
         ["RF", f"{bench_run.RF_DBM:g} dBm at LO + {bench_run.TONE_HZ / 1e6:g} MHz"],
         ["Temperature, supply", f"{benches.TRIM_TEMP:g} C, {benches.TRIM_VDD:g} V"],
-        ["Tone measurement", f"fit over {periods_text(bench_run.PROBE_S - bench_run.SETTLE_S)} from "
-                             f"{bench_run.SETTLE_S * 1e9:g} ns with the LO feedthrough fitted out, mean of I and Q"],
+        ["Tone measurement", f"fit over {periods_text(bench_run.TRIM_PROBE_S - bench_run.TRIM_PROBE_START_S)} from "
+                             f"{bench_run.TRIM_PROBE_START_S * 1e9:g} ns with the LO feedthrough fitted out, mean of I and Q"],
         ["First code", f"{bench_run.UNTRIMMED_CODE}"],
         ["Target", f"{bench_run.TARGET_DB:g} dB"],
         ["Window after trim (gain_trim)", f"{limit_text(spec)}, every band, I and Q"],
