@@ -976,15 +976,17 @@ run (3657 s), the others are single runs.
   per-finger bench add about 40 core-minutes, and the first clean-clone CI run of the
   repaired design (commit 0a7a391) took 7362 s of CPU, 123 core-minutes, over the 120 that
   CI may take. The DAC codes went from 10 to 9 ns (read from 4 to 9 ns); the wake bench's
-  settled run and wake run and the P1dB staircase take a 12 ps largest step, since their
-  figures compare amplitudes within runs of the same step; the wake bench's settled run
-  lasts 20 ns and is read over one period; the trim probes last 15 ns and are read over
+  settled run lasts 20 ns and is read over one period; the trim probes last 15 ns and are read over
   one period from 5 ns, which the faster VBIAS allows; the core bench of
   ``signoff/rf_core.toml`` lasts 30 ns; and the power-down run ends at 80 ns and averages
   from 60 ns, which reads the leakage a little higher. On single runs the wake bench read
   76.25 and 93.0 ns at tt and slow_cold (76.25 and 95.0 ns before), P1dB -1.01 and
   -3.61 dBm (-1.10 and -3.70 dBm), and the trim search found the same codes (5, 4 and 5 on
-  the tt, ss and ff models), with gain_trim unchanged.
+  the tt, ss and ff models), with gain_trim unchanged. Those wake and P1dB figures were
+  read with a 12 ps largest step on the wake and staircase runs, which was then dropped:
+  the second clean-clone run (commit 78702b1) took 7802 s of CPU, and a single wake run at
+  tt with 12 ps rejected 545 timepoints and took no less CPU than with 10 ps, so those runs
+  are back on the 10 ps step of every other bench.
 - **VBIAS after the LO starts.** At code 0 the replica current falls from 58.9 to 57.3 uA
   over the first 20 ns of a run from the operating point while VND, VPD and the mirror
   drain hold to 0.1 mV, so VBIAS settles 1.85 mV lower with the replica's time constant

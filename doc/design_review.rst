@@ -184,19 +184,24 @@ the coupling networks and the followers.
        tester tone, and the reach bench gives the 1 dB and 3 dB reach at tt.
      - gain_250 and flatness at every corner and at the crossings, reach_1db and
        reach_3db at tt (stretch), and p1db, sink_headroom and model_gain.
-   * - W4
-     - S11 was worst at slow_hot, always at the 3.192 GHz tone, with -15.9 dB at
-       4.728 GHz, so the match was centred high. A coil 5 % low, or pad and ESD
-       capacitance at the pin, took it towards -7 dB, and no row held either.
-     - medium
-     - The coil is 3.3 nH, chosen for the coil tolerance and 0 to 100 fF at the
-       pin together, since a match centred on the bare pin (about 3.7 nH) fails
-       -7 dB with 100 fF and tilts the gain 0.3 dB further. The largest pin
-       capacitance that meets -7 dB at every corner, 163 fF, comes from
-       make pin-capacitance and is recorded in the design notes.
-     - s11_coil_low and s11_coil_high (coil_scale 0.95 and 1.05) at every
-       corner, gain_trim at the three process corners, and make
-       pin-capacitance outside CI.
+   * - W2
+     - The 20 fixed-seed samples at tt gave a largest step of 0.956 dB mean with
+       0.082 dB sigma (1.20 dB at mean + 3 sigma), a span sigma of 0.22 dB and an
+       I/Q gain error of 0.18 dB mean with 0.12 dB sigma (0.54 dB at 3 sigma against
+       0.5 dB). fast_hot, the corner of the least span and the largest step, was never
+       sampled.
+     - high
+     - A run with mismatch on the DAC alone put a fifth of the step variance and an
+       eighth of the span variance in the DAC. Its units and every NMOS on VND have
+       four times the gate area (2u/2u fingers), the reference 1.5 times its current,
+       the offset is 17 units with bits of 2, 4, 9 and 19, and the VBIAS replica, which
+       set most of the span spread, is a whole branch in the mixer core's four drawn
+       units. The span at fast_hot (mean - 3 sigma) and the I/Q gain (mean + 3 sigma)
+       still miss by a little and stand in signoff/pending with three attempts each in
+       the design notes; the two pull against each other through the current at code 0.
+     - dac_span_mismatch_fast_hot and dac_step_mismatch_fast_hot (20 samples), and a
+       3-sigma twin of every row with samples, which signoff judges; the datasheet gives
+       the worst sample, the mean and mean +/- 3 sigma of each.
    * - W3
      - The kit's low-voltage MOS cards set cfrw to 2e-16 (PMOS 1e-16) over ng, so
        a device merged into ng fingers carries 1/ng of the gate fringe that the
@@ -211,6 +216,19 @@ the coupling networks and the followers.
      - fringe_gain (at most 0.1 dB) and fringe_s11 (at most 0.2 dB) at tt, from
        the fingers bench, which runs the convert and s11 decks on both netlists
        and first checks that the simulated one is the merge of Magic's.
+   * - W4
+     - S11 was worst at slow_hot, always at the 3.192 GHz tone, with -15.9 dB at
+       4.728 GHz, so the match was centred high. A coil 5 % low, or pad and ESD
+       capacitance at the pin, took it towards -7 dB, and no row held either.
+     - medium
+     - The coil is 3.3 nH, chosen for the coil tolerance and 0 to 100 fF at the
+       pin together, since a match centred on the bare pin (about 3.7 nH) fails
+       -7 dB with 100 fF and tilts the gain 0.3 dB further. The largest pin
+       capacitance that meets -7 dB at every corner, 163 fF, comes from
+       make pin-capacitance and is recorded in the design notes.
+     - s11_coil_low and s11_coil_high (coil_scale 0.95 and 1.05) at every
+       corner, gain_trim at the three process corners, and make
+       pin-capacitance outside CI.
    * - W5
      - The switch gates carried 15.0 and 15.9 fF against 9 fF planned, LOIN's
        gate straps crossed the LOIP track, the switch row had no end dummies,

@@ -15,9 +15,6 @@ from seaquad.trim import search
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
 TRAN = "tran 2p {stop} 0 10p"
-# The wake and P1dB figures are ratios of amplitudes within runs of one step, so the
-# damping of a longer step cancels in them.
-RELATIVE_TRAN = "tran 2p {stop} 0 12p"
 OUTPUTS = ("v(bbip)-v(bbin)", "v(bbqp)-v(bbqn)")
 
 # baseband tones of the gain bench, the tester's and one near the edge of a 528 MHz channel
@@ -297,7 +294,7 @@ def p1db():
     stop = STAIR_FIRST_S + STAIR_STEP_S * (len(STAIR_DBM) - 1)
     saves = OUTPUTS + ("v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)")
     folder = simulate(corner, "staircase", {"code": code, "flo": TRIM_LO_HZ},
-                      staircase_source(TRIM_LO_HZ) + "\n" + en_high(), control(stop, saves, tran=RELATIVE_TRAN))
+                      staircase_source(TRIM_LO_HZ) + "\n" + en_high(), control(stop, saves))
     check_bias(folder)
     data = measure.read_wrdata(folder / "out.txt", len(saves))
     t = data[0]
@@ -341,7 +338,7 @@ def wake_times(t, channels, targets, offsets):
 def wake():
     corner = Corner()
     code = trimmed_code(corner)
-    settled, reference = converted(corner, "settled", code, WAKE_LO_HZ, tran=RELATIVE_TRAN, stop=WAKE_SETTLED_S)
+    settled, reference = converted(corner, "settled", code, WAKE_LO_HZ, stop=WAKE_SETTLED_S)
     targets = [measure.available_voc(RF_DBM) / 2 * 10 ** (gain / 20) for gain in settled]
 
     offsets = settled_offsets(reference)
@@ -349,7 +346,7 @@ def wake():
     sources = rf_tone(RF_DBM, WAKE_LO_HZ + TONE_HZ) + "\n" + \
         f"Ven ens 0 pwl(0 0 {WAKE_EN_S:.6g} 0 {WAKE_EN_S + 100e-12:.6g} {{vdd}})"
     folder = simulate(corner, "wake", {"code": code, "flo": WAKE_LO_HZ}, sources,
-                      "\n".join(["save v(bbip) v(bbin) v(bbqp) v(bbqn)", RELATIVE_TRAN.format(stop=f"{WAKE_RUN_S:.9g}"),
+                      "\n".join(["save v(bbip) v(bbin) v(bbqp) v(bbqn)", TRAN.format(stop=f"{WAKE_RUN_S:.9g}"),
                                  "let out0 = v(bbip)-v(bbin)", "let out1 = v(bbqp)-v(bbqn)",
                                  "wrdata out.txt out0 out1"]))
     data = measure.read_wrdata(folder / "out.txt", 2)

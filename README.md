@@ -206,7 +206,7 @@ quarters through the LO buffers, averages the output noise of the sources after 
 transconductor gates over the quarters, converts the sources at the gate from both
 sidebands, and refers the sum to the input through the conversion gain (design notes).
 The crossings of the ranges (for example ff at 1.08 V and 85 C, where
-the gain reads 3.13 dB) are in the design notes with the command that made them.
+the gain reads 2.89 dB) are in the design notes with the command that made them.
 
 ### CI cost
 
