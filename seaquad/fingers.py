@@ -12,8 +12,9 @@ CELL = "rf_core"
 PER_FINGER = ROOT / "build/extracted/rf_core.spice"
 SCHEMATIC = ROOT / "circuits/rf_core.spice"
 DECKS = {"convert": ROOT / "benches/convert.sp", "s11": ROOT / "benches/s11.sp"}
-# measuring windows of the convert and s11 benches
+# starts of the measuring windows of the convert and s11 benches, as their posts take them
 START_S = 10e-9
+S11_START_S = 5e-9
 
 
 def elements(text, cell=CELL):
@@ -86,7 +87,7 @@ def main():
             folder = run_deck(run, f"convert_{label}", DECKS["convert"])
             _, gains = convert_phasors(folder, TONE_HZ, RF_DBM, START_S, TRIM_LO_HZ)
             folder = run_deck(run, f"s11_{label}", DECKS["s11"])
-            tones = s11_tones(folder, START_S)
+            tones = s11_tones(folder, S11_START_S)
             print(f"fingers: {label}: I {gains[0]:.3f} dB, Q {gains[1]:.3f} dB, "
                   f"S11 worst {max(tones):.2f} dB", flush=True)
             figures[label] = (gains, tones)

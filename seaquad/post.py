@@ -184,7 +184,7 @@ def lostart(arguments):
 
 # trim DAC, as driven by benches/dac.sp
 DAC_CODES = 16
-DAC_WINDOW_S = (4e-9, 9e-9)
+DAC_WINDOW_S = (2e-9, 7e-9)
 DAC_TONE_HZ = read_params(ROOT / "benches/dac.sp", ("fdac",))["fdac"]
 
 

@@ -257,8 +257,9 @@ def dac_runs(folder, q_gain_db=0.3, q_phase_deg=88.0, offset=0.005):
     """16 codes of a tone rising 0.5 dB a code, Q offset in gain and phase, a DC offset on Q."""
     t = np.linspace(0, 30e-9, 6001)
 
-    # the tone starts from the operating point at t = 0 and is full within a few ns
-    envelope = 1 - np.exp(-t / 0.5e-9)
+    # the tone starts from the operating point at t = 0 and is full before the read opens at
+    # 2 ns, as the runs at tt and slow_cold are from 1.5 ns
+    envelope = 1 - np.exp(-t / 0.25e-9)
     for code in range(16):
         amplitude = 0.01 * 10 ** ((2.0 + 0.5 * code) / 20) * envelope
         phase = 2 * math.pi * post.DAC_TONE_HZ * t + 0.3
