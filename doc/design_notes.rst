@@ -987,6 +987,35 @@ run (3657 s), the others are single runs.
   the second clean-clone run (commit 78702b1) took 7802 s of CPU, and a single wake run at
   tt with 12 ps rejected 545 timepoints and took no less CPU than with 10 ps, so those runs
   are back on the 10 ps step of every other bench.
+- **The DAC bench's codes and the S11 bands, shorter.** The DAC bench is 44 of CI's runs and
+  about half its CPU. Three changes, each checked on single runs (``signoff sim ... dac``
+  at tt and slow_cold, ``s11`` at tt), cut its run at tt from 86 to 51 s of CPU:
+
+  * ngspice read the whole circuit again at each ``reset`` after ``alterparam code``, about
+    1.3 s of a code's 5 s. The deck now sets each code on the sources of the trim pins
+    with ``alter``, with no reset, and echoes the four pin voltages of each code. Read over
+    the same window, code 0 converted 1.618 and 1.612 dB on I and Q against 1.617 and
+    1.612 dB with the reset; a sample's mismatch stays as it was, since nothing is read
+    again.
+  * Each code lasts 7 ns and is read from 2 to 7 ns, where it lasted 9 ns and was read from
+    4 to 9 ns. Reads of one tone period that open at 0.5, 1, 1.5, 2, 2.5 and 3 ns gave, on
+    the 8 ns run at slow_cold, spans of 7.39, 6.83, 6.72, 6.73, 6.72 and 6.72 dB on I and
+    I/Q phase errors of 13.9, 1.09, 0.19, 0.19, 0.23 and 0.09 degrees: the LO's start
+    shows up to 1 ns and is gone by 1.5 ns. At tt the reads from 1.5 to 4 ns differ by up
+    to 0.09 dB in span and 0.3 degrees in phase from one opening to the next, with no
+    trend, which is the read's own spread (see "VBIAS after the LO starts").
+  * Each S11 band lasts 25 ns and is read from 5 ns, where it lasted 30 ns and was read from
+    10 ns, with the same 20 ns window. At tt with the coil nominal, 5 % low and 5 % high,
+    windows opening at 5, 6, 7 and 10 ns read all nine tones within 0.05 dB and the worst
+    tone the same to 0.01 dB.
+
+  Two other ways were tried and dropped. A largest step of 13, 15 or 20 ps with the
+  truncation tolerance raised (``trtol`` 12, 20, 30) saved 15 to 18 % of a code's CPU but
+  lowered the gain by 0.12 to 0.64 dB and moved the span by 0.05 to 0.2 dB, because gear
+  damps the RF and LO more at each longer step. A DAC tone of 198 MHz, a twentieth of the
+  LO, so that the read's one tone period holds whole LO periods, read with no less spread,
+  and without the LO fit the gains of I and Q then differed by up to 0.55 dB, so the
+  spread does not come from LO leakage alone.
 - **VBIAS after the LO starts.** At code 0 the replica current falls from 58.9 to 57.3 uA
   over the first 20 ns of a run from the operating point while VND, VPD and the mirror
   drain hold to 0.1 mV, so VBIAS settles 1.85 mV lower with the replica's time constant
