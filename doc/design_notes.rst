@@ -1016,6 +1016,19 @@ run (3657 s), the others are single runs.
   LO, so that the read's one tone period holds whole LO periods, read with no less spread,
   and without the LO fit the gains of I and Q then differed by up to 0.55 dB, so the
   spread does not come from LO leakage alone.
+- **One trim search a process, and the gain bench's bands from 5 ns.** The clean-clone run of
+  commit 8bf6446 (the DAC and S11 changes above) took 9574 s of CPU, 160 core-minutes, and
+  1484 s of wall time. Its runs were slow throughout: the DAC bench at tt took 78 s where
+  the same deck took 56 s alone, and eight copies at once took 53 to 62 s each, shortly
+  after. Of its CPU, the gain, P1dB and wake benches each spent about 44 s a run on a trim
+  search of four probes, sixteen searches that repeat the trim bench's three. Their nominal
+  runs now take the code from a table of the codes that the trim bench finds on each set of
+  models (5, 4 and 5 on tt, ss and ff), and the trim bench prints its code less the table's
+  (row trim_table, 0 at each process), so a table left behind by a change fails CI. A
+  mismatch sample has models that the table does not list, and searches. The gain bench's
+  bands last 25 ns and are read from 5 ns, where they lasted 30 ns and were read from 10 ns:
+  on the bands of that run at tt and slow_cold, reads from 5, 7 and 10 ns agreed within
+  0.02 dB at both tones.
 - **VBIAS after the LO starts.** At code 0 the replica current falls from 58.9 to 57.3 uA
   over the first 20 ns of a run from the operating point while VND, VPD and the mirror
   drain hold to 0.1 mV, so VBIAS settles 1.85 mV lower with the replica's time constant

@@ -20,6 +20,10 @@ OUTPUTS = ("v(bbip)-v(bbin)", "v(bbqp)-v(bbqn)")
 # baseband tones of the gain bench, the tester's and one near the edge of a 528 MHz channel
 EDGE_TONE_HZ = 250e6
 GAIN_TONES_HZ = (TONE_HZ, EDGE_TONE_HZ)
+# two tester periods and five edge periods, from 5 ns: reads from 5, 7 and 10 ns agree within
+# 0.02 dB at tt and slow_cold (design notes)
+GAIN_START_S = 5e-9
+GAIN_STOP_S = 25e-9
 
 # resampling grid for the baseband DFT
 # the grid must resolve twice the highest LO, or LO feedthrough aliases into the tone bin
@@ -160,10 +164,43 @@ def trim_search(corner, name):
     return code, results
 
 
+# The codes that the trim bench finds at 27 C and 1.2 V with each set of nominal models,
+# keyed by the model sections of the corner's header. The nominal runs of the gain, P1dB and
+# wake benches take their code from here instead of searching again; the trim bench searches
+# and prints its code's distance from this table (row trim_table), so a stale entry fails.
+# Models with mismatch match no entry, so each sample searches its own code.
+TRIMMED_CODES = {
+    ("mos_tt", "mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt"): 5,
+    ("mos_ss", "mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss"): 4,
+    ("mos_ff", "mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", "dio_ff"): 5,
+}
+
+
+def model_sections(header):
+    """The section names of the .lib lines of a corner's header, in order."""
+    sections = []
+    for line in header.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".lib":
+            if len(words) != 3:
+                raise MeasureError(f"the header line {line.strip()!r} is not .lib FILE SECTION")
+            sections.append(words[2].lower())
+    return tuple(sections)
+
+
+def table_code(header):
+    """The trimmed code of the table for this header's models, or None where it has none."""
+    return TRIMMED_CODES.get(model_sections(header))
+
+
 def trimmed_code(corner):
-    """The trimmed code, from the configuration's trimmed parameter where a corner sets one."""
+    """The trimmed code: the corner's trimmed parameter, else the table's, else a search."""
     value = os.environ.get("SIGNOFF_TRIMMED")
     if value is None:
+        code = table_code(corner.header)
+        if code is not None:
+            print(f"trim: code {code} from the table of trimmed codes, no search", flush=True)
+            return code
         code, _ = trim_search(corner, "trim")
         return code
     try:
@@ -183,12 +220,12 @@ def gain():
     idd = None
     for lo_hz in BANDS_HZ:
         (band, band_edge), data = converted_tones(corner, f"band{lo_hz / 1e9:.3f}", code, lo_hz, GAIN_TONES_HZ,
-                                                  extra_saves=("i(vdd)",))
+                                                  extra_saves=("i(vdd)",), stop=GAIN_STOP_S, start=GAIN_START_S)
         tester += band
         edge += band_edge
         if lo_hz == max(BANDS_HZ):
             t, current = data[0], data[3]
-            window = (t >= SETTLE_S) & (t <= RUN_S)
+            window = (t >= GAIN_START_S) & (t <= GAIN_STOP_S)
             idd = abs(float(np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])))
 
     # gain at the tester tone, then the channel edge against it, over I, Q and the bands
@@ -240,6 +277,13 @@ def trim():
         measure.print_figure(f"trim_q_{label}_db", band_gains[lo_hz][1])
     measure.print_figure("gain_trim_db", farthest_from_centre(band_gains))
     measure.print_figure("gain_untrimmed_db", float(np.mean(results[UNTRIMMED_CODE])))
+
+    # the code that the other benches' nominal runs take from the table
+    listed = table_code(corner.header)
+    if listed is None:
+        raise MeasureError("the table of trimmed codes has no entry for the models "
+                           + " ".join(model_sections(corner.header)))
+    measure.print_figure("table_error", code - listed)
 
 
 def schroeder_phases(count):

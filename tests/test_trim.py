@@ -86,3 +86,61 @@ def test_trimmed_code_refuses_a_garbled_parameter(monkeypatch, value):
     monkeypatch.setenv("SIGNOFF_TRIMMED", value)
     with pytest.raises(MeasureError):
         benches.trimmed_code(None)
+
+
+def header(*sections):
+    return "* corner\n" + "".join(f".lib /kit/corner{index}.lib {name}\n" for index, name in enumerate(sections)) \
+        + ".temp 27\n"
+
+
+TT = ("mos_tt", "mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt")
+SS = ("mos_ss", "mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss")
+
+
+@pytest.mark.parametrize("sections, expected", [
+    (TT, 5),
+    (SS, 4),
+    (("mos_ff", "mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", "dio_ff"), 5),
+    # models with mismatch, and ss MOS with typical passives, have no entry
+    (("mos_tt_mismatch", "mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch", "hbt_typ_mismatch", "dio_tt"),
+     None),
+    (("mos_ss", "mos_ss", "res_typ", "cap_typ", "hbt_typ", "dio_ss"), None),
+])
+def test_table_code_by_models(sections, expected):
+    assert benches.table_code(header(*sections)) == expected
+
+
+def test_table_code_refuses_a_garbled_lib_line():
+    with pytest.raises(MeasureError):
+        benches.table_code(header(*TT) + ".lib /kit/cornerX.lib\n")
+
+
+class TableCorner:
+    def __init__(self, sections):
+        self.header = header(*sections)
+
+
+def test_trimmed_code_takes_the_table_without_a_search(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TRIMMED", raising=False)
+
+    def no_search(corner, name):
+        raise AssertionError("searched although the table has the code")
+    monkeypatch.setattr(benches, "trim_search", no_search)
+    assert benches.trimmed_code(TableCorner(SS)) == 4
+
+
+def test_trimmed_code_searches_a_sample(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TRIMMED", raising=False)
+    searched = []
+
+    def search(corner, name):
+        searched.append(name)
+        return 7, {}
+    monkeypatch.setattr(benches, "trim_search", search)
+    sample = tuple(name + "_mismatch" for name in TT)
+    assert benches.trimmed_code(TableCorner(sample)) == 7 and searched == ["trim"]
+
+
+def test_corner_parameter_comes_before_the_table(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TRIMMED", "9")
+    assert benches.trimmed_code(TableCorner(TT)) == 9

@@ -61,8 +61,20 @@ def test_farthest_refuses_a_missing_value(band_gains):
 TILT_DB = {LOW: 0.3, MIDDLE: 0.0, HIGH: -0.6}
 
 
+TT_HEADER = """* tt
+.lib /kit/cornerMOSlv.lib mos_tt
+.lib /kit/cornerMOShv.lib mos_tt
+.lib /kit/cornerRES.lib res_typ
+.lib /kit/cornerCAP.lib cap_typ
+.lib /kit/cornerHBT.lib hbt_typ
+.lib /kit/cornerDIO.lib dio_tt
+.temp 27
+"""
+
+
 class FakeCorner:
     name = "tt"
+    header = TT_HEADER
 
 
 def fake_converted(calls):
@@ -86,8 +98,20 @@ def test_trim_bench_judges_every_band_at_the_trimmed_code(monkeypatch, capsys):
     assert found["trim_i_3432_db"] == pytest.approx(5.3)
     assert found["trim_q_4488_db"] == pytest.approx(4.42)
     assert found["gain_trim_db"] == pytest.approx(4.4)
+    # the search lands on code 8 and the table gives 5 for the tt models
+    assert found["table_error"] == 3
 
     # every band runs at 27 C and 1.2 V, and the tester band is not run twice
     bands_run = [call for call in calls if call[1] != benches.TRIM_LO_HZ]
     assert sorted(bands_run) == [(8, LOW, 1.2, 27.0), (8, HIGH, 1.2, 27.0)]
     assert all((vdd, temp) == (1.2, 27.0) for _, _, vdd, temp in calls)
+
+
+def test_trim_bench_fails_where_the_table_has_no_entry(monkeypatch):
+    class MismatchCorner(FakeCorner):
+        header = TT_HEADER.replace("mos_tt\n", "mos_tt_mismatch\n")
+    monkeypatch.setattr(benches, "Corner", MismatchCorner)
+    monkeypatch.setattr(benches, "converted", fake_converted([]))
+    monkeypatch.setattr(benches, "TARGET_DB", 5.0)
+    with pytest.raises(MeasureError):
+        benches.trim()

@@ -757,7 +757,7 @@ def dac_gains(folder, options):
     return gains
 
 
-def band_gains(folder, columns, stop=bench_run.RUN_S, tones=(bench_run.TONE_HZ,)):
+def band_gains(folder, columns, stop=bench_run.RUN_S, tones=(bench_run.TONE_HZ,), start=bench_run.SETTLE_S):
     """{lo_hz: (I, Q)} of the band runs in a command bench's folder, or with several tones
     {lo_hz: ((I, Q) of each tone)}."""
     result = {}
@@ -766,7 +766,7 @@ def band_gains(folder, columns, stop=bench_run.RUN_S, tones=(bench_run.TONE_HZ,)
         if len(matches) > 1:
             raise DatasheetError(f"{folder}: {len(matches)} runs at {lo_hz / 1e9:.3f} GHz")
         if matches:
-            gains = tone_gain_pair(matches[0], stop, columns, lo_hz, tones)
+            gains = tone_gain_pair(matches[0], stop, columns, lo_hz, tones, start=start)
             result[lo_hz] = tuple(gains) if len(tones) == 1 else tuple(tuple(pair) for pair in gains)
     return result
 
@@ -970,7 +970,8 @@ class Sheet:
         edge = self.printed("gain.gain_250_db")
         for where, value in self.printed("gain.gain_db").items():
             folder = self.folder("gain", where)
-            both = band_gains(folder, 3, tones=benches.GAIN_TONES_HZ)
+            both = band_gains(folder, 3, stop=benches.GAIN_STOP_S, tones=benches.GAIN_TONES_HZ,
+                              start=benches.GAIN_START_S)
             if set(both) != set(bench_run.BANDS_HZ):
                 raise DatasheetError(f"{folder}: not every band was converted")
             bands = {lo_hz: pairs[0] for lo_hz, pairs in both.items()}

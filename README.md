@@ -270,4 +270,7 @@ binary-searches the code from 8, keeping the nearer of its two bracketing codes 
 code. On the whole circuit it runs as `python3 -m seaquad.benches trim` inside the `trim`
 bench, which signoff starts at each process corner. The bench then converts the three band
 centres at the trimmed code, still at 27 C and 1.2 V, and judges the value of I or Q farthest
-from 5 dB (gain_trim).
+from 5 dB (gain_trim). The gain, P1dB and wake benches run at the trimmed code too: their
+nominal runs take it from the table `TRIMMED_CODES` in `seaquad/benches.py` (codes 5, 4 and 5
+on the tt, ss and ff models), which the trim bench checks at each process (row trim_table),
+and each mismatch sample searches its own code.
