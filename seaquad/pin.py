@@ -11,19 +11,25 @@ from seaquad.measure import MeasureError
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
-def read_sweep(path, row="s11", key="cpin"):
-    """{capacitance in F: {corner: S11 in dB}} from the values.csv of a signoff sweep of key."""
+def read_values(path):
+    """[(line number, fields)] of the rows of a signoff values.csv, after its header."""
     try:
         with open(path, newline="") as handle:
             lines = list(csv.reader(handle))
-    except OSError as error:
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
         raise MeasureError(f"{path}: can't be read ({error})") from None
     if not lines or lines[0] != HEADER:
         raise MeasureError(f"{path}: the header is not {','.join(HEADER)}")
-    sweep = {}
     for number, line in enumerate(lines[1:], 2):
         if len(line) != len(HEADER):
             raise MeasureError(f"{path}: line {number} has {len(line)} fields, not {len(HEADER)}")
+    return list(enumerate(lines[1:], 2))
+
+
+def read_sweep(path, row="s11", key="cpin"):
+    """{capacitance in F: {corner: S11 in dB}} from the values.csv of a signoff sweep of key."""
+    sweep = {}
+    for number, line in read_values(path):
         if line[0] != row:
             continue
         words = line[1].split()

@@ -1,6 +1,5 @@
 """Datasheet tables and plots"""
 import argparse
-import csv
 import datetime
 import inspect
 import io
@@ -21,11 +20,10 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from seaquad import benches, extracted, measure, post, run as bench_run  # noqa: E402
+from seaquad import benches, extracted, measure, pin, post, run as bench_run  # noqa: E402
 from seaquad.measure import MeasureError  # noqa: E402
 from seaquad.trim import search  # noqa: E402
 
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 DIGITS = {"dB": 2, "dBm": 1, "ns": 1, "V": 3, "mA": 2, "uA": 2, "MHz": 2, "deg": 2, "mV": 2, "": 3}
 BEGIN = {".rst": ".. begin generated: {name}", ".md": "<!-- begin generated: {name} -->"}
 END = {".rst": ".. end generated", ".md": "<!-- end generated -->"}
@@ -210,16 +208,11 @@ def parse_where(where):
 
 def read_values(path):
     try:
-        with open(path, newline="") as handle:
-            lines = list(csv.reader(handle))
-    except OSError as error:
-        raise DatasheetError(f"{path}: can't be read ({error})") from None
-    if not lines or lines[0] != VALUES_HEADER:
-        raise DatasheetError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+        lines = pin.read_values(path)
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
     values = []
-    for number, line in enumerate(lines[1:], 2):
-        if len(line) != len(VALUES_HEADER):
-            raise DatasheetError(f"{path}: line {number} has {len(line)} fields, not {len(VALUES_HEADER)}")
+    for number, line in lines:
         row, where, text, unit, _ = line
         try:
             value = float(text)
