@@ -1711,7 +1711,9 @@ bb_offset_mv             5.80, 7.32         5.61, 7.21
 The I/Q rows are judged at tt only. Two 3-sigma rows miss and stand in
 ``signoff/pending``: the span at fast_hot (5.98 dB against 6 dB) and the I/Q gain at tt
 (0.54 dB against 0.5 dB). The attempts below were judged with the 15 ns codes at 100 MHz,
-which read 5.89 and 0.54 dB. The two pull against each other through the current at code 0.
+which read 5.89 and 0.54 dB. The clean-clone CI run of commit 0654094, with codes of 7 ns
+read from 2 ns, read 5.96 and 0.55 dB, the figures that ``signoff/pending`` now gives. The
+two pull against each other through the current at code 0.
 
 - **Span at fast_hot, three attempts.** 1, DAC units of four times the area: 5.87 dB at
   mean - 3 sigma, since the DAC gives only an eighth of the span variance (see the trim

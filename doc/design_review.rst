@@ -154,8 +154,12 @@ the coupling networks and the followers.
        feedthrough fitted out. The s11, power-down, staircase and wake runs are
        shorter. The extracted core is simulated with its fingers merged, which
        keeps it as fast as the schematic. No row or sample count changed.
-     - The CPU time of each bench from tools/bench_cpu.sh, the CPU and wall time
-       of the CI run in the README.
+       Since the 20 samples at fast_hot, the DAC codes last 7 ns, each set on
+       the trim pins without reading the circuit again, and the nominal runs
+       take their trimmed code from a table that the trim bench checks (design
+       notes, "Cheaper runs for the fast_hot samples" and after).
+     - The run times of each bench from tools/run_times.py, the CPU and wall
+       time of the CI run in the README.
    * - V6
      - 10 fF of wire on each of DP and DN (about 65 um) took the tt conversion at
        4.488 GHz and code 8 from 5.91 to 5.50 dB, because the switch refills the

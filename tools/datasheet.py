@@ -978,7 +978,7 @@ class Sheet:
                 raise DatasheetError(f"{folder}: the bands ran at code {sorted(codes)}, "
                                      f"the trim bench found {trimmed.get(self.process(where))}")
             agree("gain", where, min(min(pair) for pair in bands.values()), value, 0.002)
-            self.bands[where] = (codes.pop(), bands)
+            self.bands[where] = (codes.pop(), bands, {lo_hz: pairs[1] for lo_hz, pairs in both.items()})
 
         progress("converting the 16 codes of the dac bench")
         options = post_options(self.main.benches["dac"])
@@ -1061,11 +1061,12 @@ class Sheet:
         figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.0), sharey=True)
         bands = [lo_hz / 1e9 for lo_hz in bench_run.BANDS_HZ]
         for where in self.ordered(self.bands):
-            code, gains = self.bands[where]
+            code, gains, edge = self.bands[where]
             colour = self.colours[where]
             left.plot(bands, [gains[lo_hz][0] for lo_hz in bench_run.BANDS_HZ], "o-", ms=3, color=colour,
                       label=f"{where} (code {code})")
             left.plot(bands, [gains[lo_hz][1] for lo_hz in bench_run.BANDS_HZ], "--", color=colour)
+            left.plot(bands, [min(edge[lo_hz]) for lo_hz in bench_run.BANDS_HZ], "s:", ms=2.5, color=colour)
         left.axhline(gain_spec.entry["min"], color="#aa0000", lw=0.8)
         left.set_title("at each corner, trimmed code", fontsize=8)
         for where in self.ordered(self.trims):
@@ -1085,7 +1086,9 @@ class Sheet:
         figure.subplots_adjust(left=0.09, right=0.98, top=0.92, bottom=0.2, wspace=0.08)
         plot = Plot("gain_bands", plot_label("gain and trim benches", self.ordered(self.bands), self.source("gain")),
                     f"Conversion gain of I (solid) and Q (dashed) at the three band centres, at the code trimmed at "
-                    f"{at_text(trim_spec.entry['at'])}. Left, gain bench at each corner with the gain limit. Right, trim bench on each "
+                    f"{at_text(trim_spec.entry['at'])}. Left, gain bench at each corner with the gain limit, at the "
+                    f"{bench_run.TONE_HZ / 1e6:g} MHz tone, and dotted with squares the lower of I and Q at the "
+                    f"{benches.EDGE_TONE_HZ / 1e6:g} MHz tone of the same runs (row gain_250). Right, trim bench on each "
                     f"process's models at the trim condition, with the gain_trim window ({self.source('trim')} core).")
         self.add(plot, figure, folder)
 
