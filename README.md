@@ -260,7 +260,10 @@ sums them by bench:
 
 That is 5664 s; `signoff/rf_core.toml` adds 54 s and the three faults (start-up, swapped
 LO, replica) rerun their rows in 118 s of wall time. On a 2-core machine the whole run is
-about 51 minutes.
+about 51 minutes. A second clean-clone run, of commit bb88f89 (the commit after 0654094 that
+holds the values.csv reader, `tools/run_times.py` and these tables), printed the same
+figures to the last digit of values.csv in 5623 s of CPU (94 core-minutes) and 907 s of
+wall time, with 5200 s in the benches of `signoff/seaquad.toml`.
 
 The same machine runs the same work at speeds that differ by up to half from one hour to
 the next: the probe of one trim code took 6.5 to 9.7 s of CPU alone on 2026-12-23, and
