@@ -989,13 +989,18 @@ run (3657 s), the others are single runs.
   are back on the 10 ps step of every other bench.
 - **The DAC bench's codes and the S11 bands, shorter.** The DAC bench is 44 of CI's runs and
   about half its CPU. Three changes, each checked on single runs (``signoff sim ... dac``
-  at tt and slow_cold, ``s11`` at tt), cut its run at tt from 86 to 51 s of CPU:
+  at tt and slow_cold, ``s11`` at tt), whose waveforms a scratch script read again through
+  ``seaquad.post`` with other windows. With all three, one ``signoff sim ... dac --corner
+  tt`` alone took 51 s of user CPU (``/usr/bin/time``); the deck of 9 ns codes with resets
+  had taken 79 s alone as a plain ngspice run of its folder (with 9.1 ns codes at
+  198 MHz, the variant below), and 86 s beside seven other benches
+  (``JOBS=8 tools/bench_cpu.sh``). The changes:
 
   * ngspice read the whole circuit again at each ``reset`` after ``alterparam code``, about
     1.3 s of a code's 5 s. The deck now sets each code on the sources of the trim pins
     with ``alter``, with no reset, and echoes the four pin voltages of each code. Read over
     the same window, code 0 converted 1.618 and 1.612 dB on I and Q against 1.617 and
-    1.612 dB with the reset; a sample's mismatch stays as it was, since nothing is read
+    1.612 dB with the reset (the 9 ns run of ``tools/bench_cpu.sh`` read from 2 to 7 ns); a sample's mismatch stays as it was, since nothing is read
     again.
   * Each code lasts 7 ns and is read from 2 to 7 ns, where it lasted 9 ns and was read from
     4 to 9 ns. Reads of one tone period that open at 0.5, 1, 1.5, 2, 2.5 and 3 ns gave, on
@@ -1003,14 +1008,15 @@ run (3657 s), the others are single runs.
     I/Q phase errors of 13.9, 1.09, 0.19, 0.19, 0.23 and 0.09 degrees: the LO's start
     shows up to 1 ns and is gone by 1.5 ns. At tt the reads from 1.5 to 4 ns differ by up
     to 0.09 dB in span and 0.3 degrees in phase from one opening to the next, with no
-    trend, which is the read's own spread (see "VBIAS after the LO starts").
+    trend, which is the read's own spread (see "I/Q read over one period").
   * Each S11 band lasts 25 ns and is read from 5 ns, where it lasted 30 ns and was read from
-    10 ns, with the same 20 ns window. At tt with the coil nominal, 5 % low and 5 % high,
-    windows opening at 5, 6, 7 and 10 ns read all nine tones within 0.05 dB and the worst
-    tone the same to 0.01 dB.
+    10 ns, with the same 20 ns window. On the 30 ns runs of ``tools/bench_cpu.sh`` at tt
+    with the coil nominal, 5 % low and 5 % high, windows opening at 5, 6, 7 and 10 ns read
+    all nine tones within 0.05 dB and the worst tone the same to 0.01 dB.
 
-  Two other ways were tried and dropped. A largest step of 13, 15 or 20 ps with the
-  truncation tolerance raised (``trtol`` 12, 20, 30) saved 15 to 18 % of a code's CPU but
+  Two other ways were tried and dropped, each as plain ngspice runs of codes 0, 7, 14 and
+  15 of the tt run folder with one setting changed. A largest step of 13, 15 or 20 ps with
+  the truncation tolerance raised (``trtol`` 12, 20, 30) saved 15 to 18 % of a code's CPU but
   lowered the gain by 0.12 to 0.64 dB and moved the span by 0.05 to 0.2 dB, because gear
   damps the RF and LO more at each longer step. A DAC tone of 198 MHz, a twentieth of the
   LO, so that the read's one tone period holds whole LO periods, read with no less spread,
@@ -1019,8 +1025,8 @@ run (3657 s), the others are single runs.
 - **One trim search a process, and the gain bench's bands from 5 ns.** The clean-clone run of
   commit 8bf6446 (the DAC and S11 changes above) took 9574 s of CPU, 160 core-minutes, and
   1484 s of wall time. Its runs were slow throughout: the DAC bench at tt took 78 s where
-  the same deck took 56 s alone, and eight copies at once took 53 to 62 s each, shortly
-  after. Of its CPU, the gain, P1dB and wake benches each spent about 44 s a run on a trim
+  the same deck, run shortly after as plain ngspice on that run's ``dac/tt/run.sp``, took
+  56 s alone and 53 to 62 s each as eight copies at once. Of its CPU, the gain, P1dB and wake benches each spent about 44 s a run on a trim
   search of four probes, sixteen searches that repeat the trim bench's three. Their nominal
   runs now take the code from a table of the codes that the trim bench finds on each set of
   models (5, 4 and 5 on tt, ss and ff), and the trim bench prints its code less the table's

@@ -266,10 +266,11 @@ figures to the last digit of values.csv in 5623 s of CPU (94 core-minutes) and 9
 wall time, with 5200 s in the benches of `signoff/seaquad.toml`.
 
 The same machine runs the same work at speeds that differ by up to half from one hour to
-the next: the probe of one trim code took 6.5 to 9.7 s of CPU alone on 2026-12-23, and
-the clean-clone run of commit 8bf6446, an hour before the one above and with the trim
-search in every bench, took 9574 s of CPU and 1484 s of wall time, its DAC run at tt 78 s
-against 56 s for the same deck run alone soon after. The design notes list what made
+the next: one trim probe's deck, run alone as plain ngspice, took 6.5 to 9.7 s of CPU at
+different times on 2026-12-23, and the clean-clone run of commit 8bf6446, an hour before
+the one above and with the trim search in every bench, took 9574 s of CPU and 1484 s of
+wall time, its DAC run at tt 78 s against 56 s for the same deck run alone as plain
+ngspice soon after. The design notes list what made
 the benches cheaper ("Cheaper runs for the fast_hot samples" and the entries after it).
 
 ## Files
