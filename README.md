@@ -263,7 +263,9 @@ LO, replica) rerun their rows in 118 s of wall time. On a 2-core machine the who
 about 51 minutes. A second clean-clone run, of commit bb88f89 (the commit after 0654094 that
 holds the values.csv reader, `tools/run_times.py` and these tables), printed the same
 figures to the last digit of values.csv in 5623 s of CPU (94 core-minutes) and 907 s of
-wall time, with 5200 s in the benches of `signoff/seaquad.toml`.
+wall time, with 5200 s in the benches of `signoff/seaquad.toml`. A third, of commit
+0e8f5b4 (the longer pending list and doc wording after bb88f89), printed the same figures
+again in 6090 s of CPU (101 core-minutes) and 979 s of wall time.
 
 The same machine runs the same work at speeds that differ by up to half from one hour to
 the next: one trim probe's deck, run alone as plain ngspice, took 6.5 to 9.7 s of CPU at
