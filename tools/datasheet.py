@@ -1379,11 +1379,14 @@ def block_timing(sheet):
     lines = [generated_note(sheet), ""]
     lines += table_rst(["Corner", "Bias settled (ns)", "LO buffers (ns)", "WAKE high (ns)", "WAKE re-armed / first",
                         "Wake-up (ns)"], rows, [16, 16, 16, 16, 18, 18])
-    lines += ["", f"Bias settled is the time from EN until VBIAS, VCM and VSF stay within "
-              f"{post.START_TOLERANCE * 100:g} % of their settled values, the worst of an EN edge at full supply, "
-              f"a second edge after a short EN-low gap and EN rising during a "
-              f"{post.START_RAMP_S * 1e6:g} us supply ramp (row ``{start_row.spec.name}``, "
-              f"{limit_text(start_row.spec)}). The LO buffers are started when every switch gate swings within "
+    lines += ["", f"Bias settled is the time until VBIAS, VCM and VSF stay within "
+              f"{post.START_TOLERANCE * 100:g} % of their settled values, the worst of an EN edge at full supply "
+              f"and a second edge after a short EN-low gap, each timed from EN and judged while WAKE is high "
+              f"(up to {post.START_GUARD_S * 1e9:g} ns before it starts to fall), and of EN rising during a "
+              f"{post.START_RAMP_S * 1e6:g} us supply ramp, timed from the end of the ramp "
+              f"(row ``{start_row.spec.name}``, {limit_text(start_row.spec)}). The release of WAKE then moves "
+              f"them briefly outside that band, and the wake-up time includes their settling. "
+              f"The LO buffers are started when every switch gate swings within "
               f"{post.LO_TOLERANCE * 100:g} % of its final swing (row ``{lo_row.spec.name}``). Wake-up ends when "
               f"the baseband tone stays within {window_db:g} dB of its settled amplitude and the differential "
               f"offset within {window_mv:g} mV of its settled value (row ``{wake_row.spec.name}``, "
